@@ -1,0 +1,40 @@
+import numpy as np
+
+from pipdir import measure, post, waves
+
+
+def release(time, free, supply, start):
+    """First time after start at which the blanking output rises through half the supply."""
+    after = np.nonzero((time[:-1] >= start) & (free[:-1] < supply / 2) & (free[1:] >= supply / 2))[0]
+    if not len(after):
+        raise measure.NoFigure("the hold-off never ends")
+    index = after[0]
+    share = (supply / 2 - free[index]) / (free[index + 1] - free[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def compute(folder):
+    table = waves.read_table(folder / "tran.txt")
+    meta = waves.read_values(folder / "meta.txt", ["cross", "supply"])
+    cross, supply = meta["cross"], meta["supply"]
+    time = waves.column(table, "time")
+    classic = measure.pulses(time, waves.column(table, "v(hit)"), supply)
+    product = measure.pulses(time, waves.column(table, "v(pulse)"), supply)
+    vdif = waves.column(table, "v(vdif)")
+    figures = {"classic_pulses": len(classic), "holdoff_pulses": len(product),
+               "vdif_peak_mv": measure.window_max(time, vdif, cross - 1e-3, time[-1]) * 1e3}
+    if len(classic) >= 2:
+        end = classic[1][1]
+        if end is None:
+            raise measure.NoFigure("the classic second pulse is still high when the run ends")
+        figures["classic_end_ms"] = (end - cross) * 1e3
+    if product:
+        start, stop = product[0]
+        if stop is None:
+            raise measure.NoFigure("the product pulse is still high when the run ends")
+        figures["pulse_ms"] = (stop - start) * 1e3
+        figures["holdoff_end_ms"] = (release(time, waves.column(table, "v(xthr.free)"), supply, start) - cross) * 1e3
+    return figures
+
+
+post.main(compute)

@@ -1,0 +1,17 @@
+* One core with its own bias references
+* Its neighbour inputs are idle and its output is held at {vout}. The deck sets every parameter named here.
+
+.include supply.spice
+.include light.spice
+.include bias_currents.spice
+.include sense.spice
+.include ../../cells/pixel.spice
+
+xsupply vdd 0 supply start={ripple} volts={vdd}
+xcurrents vdd 0 pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out bias_currents
+xbias vdd 0 pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out bias
+xpixel vdd 0 pd fac trig vdd vdd iout pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out pixel
+xlight pd 0 light ibg={ibg} polarity={polarity} cross={cross} ramp={ramp} flicker={flicker}
+xsense iout 0 sense vout={vout}
+
+ctrig trig 0 15f $ estimated wire load of the missing left neighbour

@@ -1,0 +1,23 @@
+* PIPDIR core
+
+.subckt pixel vdd vss pd fac_out trig_out fac_in trig_in iout pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out
+
+* SIGNAL CHAIN
+* Both feedback loops are closed here, by the nets vfb and vo, so that their benches can break them at a gate.
+xpr vdd vss pd vpr vfb vfb pb_pr nb_cas photoreceptor
+xdiff vdd vss vpr vdif vo vo nb_diff differentiator
+xthr vdd vss vdif pulse trig_out pb_thr nb_hold threshold
+xftc vdd vss pulse trig_out fac_in trig_in fac_out vleft vright pb_fac nb_leak ftc
+xota vdd vss vright vleft iout nb_out output_ota
+
+* WIRES
+cvpr vpr vss 5f $ estimated wire load
+cvdif vdif vss 5f $ estimated wire load
+cpulse pulse vss 5f $ estimated wire load
+ctrig trig_out vss 15f $ estimated wire load, runs to the left neighbour
+cfac fac_out vss 15f $ estimated wire load, runs to the left neighbour
+cleft vleft vss 3f $ estimated wire load
+cright vright vss 3f $ estimated wire load
+ciout iout vss 10f $ estimated wire load
+
+.ends

@@ -1,0 +1,103 @@
+Design review of the plan
+=========================
+
+The plan was read by reviewers who had no part in it, each hunting one kind of
+failure, and later once more by a second reader. Each finding below is a case
+that breaks the plan as first written. The table gives its severity, what was
+changed, and the row or run that now covers it. A row name is a row of
+``signoff/pipdir.toml`` or of the locked limits that it includes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The photoreceptor's resting level drops by about 0.25 V from ss_cold to
+       ff_hot and 0.1 V more from a 10 nA to a 100 pA start. At a transient
+       gain of 5 to 6, a falling 74% edge at ff_hot and 100 pA clips vpr at the
+       bottom, and a rising edge at ss_cold and 10 nA passes VDD.
+     - high
+     - Transient gain of 3 to 3.5, a pFET-input differentiator, and the swing
+       budgeted at both corners.
+     - ``pr_swing_top`` and ``pr_swing_bottom`` (bench ``pr_swing``),
+       ``sign_2ms`` and ``sign_50ms`` at polarity -1
+   * - 2
+     - The differentiator's feedback follower has a pole of about 1.3e3 rad/s
+       at the threshold current. A 10 nA OTA into 30 fF leaves about
+       2 degrees of phase margin.
+     - high
+     - A slow OTA, with the loop shaped as described under case 11.
+     - ``differentiator_phase_margin``
+   * - 3
+     - With a fast OTA the falling-edge pulse and the recovery pulse merge into
+       one pulse of 2 to 4 ms, which at 2 ms transit overlaps the neighbour's
+       facilitation and charges vleft.
+     - high
+     - A slow OTA reopens the gap between the two classic pulses, and the
+       hold-off outlasts the end of the second one.
+     - ``double_pulse_classic``, ``double_pulse_removed`` (which prints
+       ``classic_end_ms``), ``sign_2ms``
+   * - 4
+     - A stray pulse when the power-up blanking ends facilitates every pixel
+       for up to 200 ms, so the start-up edge at 100 ms finds C still
+       facilitated.
+     - high
+     - Facilitation window of 60 to 85 ms, and power-up blanking that outlasts
+       the photoreceptor's settling at ss_cold.
+     - ``startup_sign``, and ``startup_unfacilitated`` on the facilitation
+       nodes at the edge (bench ``startup`` also prints the pulses before the
+       edge)
+   * - 5
+     - The detection window ignored the photodiode's dark current, which at
+       70 C turns a 74% edge at 100 pA into a 62% one (peak log slope 660 per
+       second).
+     - medium
+     - Threshold near a log slope of 220 per second, about a factor of 3 from
+       both the worst edge and the flicker.
+     - ``sign_50ms``, ``flicker_no_pulse``, ``mismatch_fires``,
+       ``mismatch_silent``
+   * - 6
+     - At 45 degrees of photoreceptor phase margin at 26 pA, the overshoot
+       after a 2 ms falling edge fires the bipolar differentiator again.
+     - medium
+     - Aim for 70 degrees at 26 pA.
+     - ``pr_step_overshoot`` (bench ``pr_step``), ``sign_2ms`` and
+       ``one_pulse_per_edge`` at 100 pA
+   * - 7
+     - A capacitive divider tap in the differentiator couples only to a gate
+       and two MIMs, so its charge is undefined after power-up.
+     - medium
+     - One feedback capacitor, or a DC path far below the threshold current on
+       every such node.
+     - every bench's operating point, ``startup_sign``
+   * - 8
+     - The run-time estimate took the low end of every range.
+     - medium
+     - Budget on 270 to 360 CPU minutes, and record the CI time.
+     - the CPU time of each bench in the README
+   * - 9
+     - The photoreceptor's cascode had no bias line, so no reference in the
+       power count and no decoupling under the ripple.
+     - low
+     - nb_cas added, decoupled to VSS and counted in power.
+     - ``power``, ``flicker_no_pulse``
+   * - 10
+     - The plan allowed high-threshold nFET switches, which the kit does not
+       have at 1.8 V.
+     - low
+     - Long nfet_01v8 switches and long or pfet_01v8_hvt pFET switches.
+     - ``persistence`` at ff_hot and 70 C, ``sign_50ms``
+   * - 11
+     - At the 220 per second threshold the follower pole equals G n 220, about
+       1000 rad/s for any capacitor. At the planned 0.5 V/ms slew the loop
+       crosses near 2600 rad/s with about 21 degrees, and a slew low enough
+       for 45 degrees makes the dead zone take 2.5 to 10 ms to cross, too slow
+       for a 2 ms transit.
+     - high
+     - DIFFERENTIATOR_FIX
+     - ``differentiator_phase_margin``, DIFFERENTIATOR_ROW

@@ -1,0 +1,39 @@
+import numpy as np
+import pytest
+
+from test_bench_posts import VDD, logic, run_post
+
+
+def write_table(folder, columns, meta):
+    folder.mkdir(exist_ok=True)
+    lines = [" ".join(columns)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns.values())]
+    (folder / "tran.txt").write_text("\n".join(lines) + "\n")
+    (folder / "meta.txt").write_text("".join(f"{name} {value}\n" for name, value in meta.items()))
+    return folder
+
+
+def test_power_is_the_mean_over_the_window(tmp_path):
+    # 0.2 uW for the first 10 ms and 0.5 uW after
+    time = np.linspace(0, 20e-3, 2001)
+    energy = np.where(time < 10e-3, 0.2e-6 * time, 2e-9 + 0.5e-6 * (time - 10e-3))
+    folder = write_table(tmp_path / "run", {"time": time, "energy": energy}, {"window_start": 5e-3, "window_stop": 20e-3})
+    code, figures, _ = run_post("power", folder)
+    assert code == 0
+    assert figures["mean_uw"] == [pytest.approx((0.2 * 5 + 0.5 * 10) / 15, rel=1e-3)]
+
+
+def test_pixel_pulses_counts_and_gives_the_peak(tmp_path):
+    time = np.linspace(0, 40e-3, 4001)
+    columns = {"time": time, "v(xpixel.pulse)": logic(time, [(12e-3, 12.4e-3)]),
+               "v(xpixel.vdif)": 0.3 + 0.2 * np.exp(-((time - 12e-3) / 1e-3) ** 2), "v(xpixel.vpr)": 0.7 + 0 * time}
+    code, figures, _ = run_post("pixel_pulses", write_table(tmp_path / "run", columns, {"supply": VDD}))
+    assert code == 0
+    assert figures["pulses"] == [1]
+    assert figures["vdif_peak_mv"] == [pytest.approx(500, rel=1e-3)]
+
+
+def test_pixel_pulses_fails_without_the_differentiator(tmp_path):
+    time = np.linspace(0, 40e-3, 401)
+    columns = {"time": time, "v(xpixel.pulse)": 0 * time}
+    code, figures, error = run_post("pixel_pulses", write_table(tmp_path / "run", columns, {"supply": VDD}))
+    assert code == 1 and not figures and "vdif" in error
