@@ -8,10 +8,8 @@ def compute(folder):
     current = waves.read_values(folder / "meta.txt", ["current"])["current"]
     if current == 0:
         raise waves.BadData("the threshold current is zero, so the edge never reached the capacitor")
-    crossing = frequency[abs(loop) >= 1].max() if (abs(loop) >= 1).any() else None
-    if crossing is None:
-        raise measure.NoFigure("the loop gain never reaches 1")
-    return {"pm_deg": measure.phase_margin(frequency, loop), "crossover_hz": float(crossing), "threshold_pa": current * 1e12}
+    return {"pm_deg": measure.phase_margin(frequency, loop), "crossover_hz": measure.crossover(frequency, loop),
+            "threshold_pa": current * 1e12}
 
 
 post.main(compute)

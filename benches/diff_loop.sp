@@ -2,8 +2,6 @@ Differentiator loop gain at the threshold current, broken at the follower gate
 * The linear ramp crosses ibg with a log slope of 220 per second. cdiff is xcap of the differentiator.
 .param ramp={1.48/220} cross=10m
 .param cdiff={0.97p}
-* The default gmin of 1e-12 S adds picoamperes at every junction, the size of the rectifier's standing current.
-.option gmin=1e-15 method=gear
 
 .include include/supply.spice
 .include include/light.spice

@@ -1,16 +1,4 @@
-import numpy as np
-
 from pipdir import measure, post, waves
-
-
-def release(time, free, supply, start):
-    """First time after start at which the blanking output rises through half the supply."""
-    after = np.nonzero((time[:-1] >= start) & (free[:-1] < supply / 2) & (free[1:] >= supply / 2))[0]
-    if not len(after):
-        raise measure.NoFigure("the hold-off never ends")
-    index = after[0]
-    share = (supply / 2 - free[index]) / (free[index + 1] - free[index])
-    return time[index] + share * (time[index + 1] - time[index])
 
 
 def compute(folder):
@@ -33,7 +21,7 @@ def compute(folder):
         if stop is None:
             raise measure.NoFigure("the product pulse is still high when the run ends")
         figures["pulse_ms"] = (stop - start) * 1e3
-        figures["holdoff_end_ms"] = (release(time, waves.column(table, "v(xthr.free)"), supply, start) - cross) * 1e3
+        figures["holdoff_end_ms"] = (measure.first_rise(time, waves.column(table, "v(xthr.free)"), supply / 2, start) - cross) * 1e3
     return figures
 
 

@@ -1,8 +1,5 @@
 Double pulse of the classic threshold stage and its removal by the hold-off, fast falling 74% edge at 1 nA
 .param ibg=1n polarity=-1 ramp=0.2m cross=40m stop=75m
-* The default gmin of 1e-12 S adds picoamperes at every junction, the size of the threshold and leak currents.
-* Gear integration, because trapezoidal steps of 10 us ring on the hold node and its switch.
-.option gmin=1e-15 method=gear
 
 .include include/supply.spice
 .include include/light.spice

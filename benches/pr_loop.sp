@@ -1,7 +1,5 @@
 Photoreceptor loop gain at steady light, broken at the feedback gate
 .param ibg=100p
-* At the default gmin of 1 pS every junction on vfb would leak about 0.5 pA, as much as the adaptive element carries.
-.option gmin=1e-15
 
 .include include/supply.spice
 .include include/light.spice

@@ -1,9 +1,8 @@
 Photoreceptor step response at 26 pA, a 5% photocurrent step up and back with 10 us edges
 .param ibg=26p step=0.05 edge=10u
 .param up=5m down=15m stop=25m
-* At the default gmin of 1 pS every junction on vfb would leak about 0.5 pA, as much as the adaptive element carries.
 * The step moves vfb by under 2 mV, so the tolerances are tightened well below the overshoot being measured.
-.option gmin=1e-15 reltol=1e-6 vntol=1e-10 abstol=1e-17
+.option reltol=1e-6 vntol=1e-10 abstol=1e-17
 
 .include include/supply.spice
 .include include/light.spice

@@ -1,8 +1,6 @@
 Photoreceptor swing on a 74% edge with a 0.2 ms ramp
 .param ibg=100p polarity=1
 .param ramp=0.2m cross=20m
-* At the default gmin of 1 pS every junction on vfb would leak about 0.5 pA, as much as the adaptive element carries.
-.option gmin=1e-15
 
 .include include/supply.spice
 .include include/light.spice

@@ -92,12 +92,6 @@ def block_means(t, y, start, stop, width):
     return [window_mean(t, y, start + n * width, start + (n + 1) * width) for n in range(count)]
 
 
-def largest_block_mean(t, y, start, stop, width):
-    """The largest magnitude among the block means, with its sign."""
-    means = block_means(t, y, start, stop, width)
-    return max(means, key=abs)
-
-
 def charge_block_means(t, charge, start, stop, width):
     """Mean currents over consecutive windows, from the running integral of the current.
 
@@ -142,30 +136,43 @@ def phase_margin(frequency, loop):
     return float(min(margins))
 
 
-def persistence(t, y, trigger):
-    """Time after trigger that y stays above half the peak that it reaches after trigger.
+def first_rise(t, y, level, start):
+    """First time after start at which y rises through level."""
+    t, y = _check(t, y)
+    found = np.nonzero((t[:-1] >= start) & (y[:-1] < level) & (y[1:] >= level))[0]
+    if not len(found):
+        raise NoFigure(f"the signal never rises through {level:g} after {start:g} s")
+    return float(_cross(t, y, found[0], level))
 
-    Measured from the first rise through half the peak to the first fall below it after the peak.
+
+def crossover(frequency, loop):
+    """Frequency at which |L| last falls through 1, interpolated on logarithmic scales."""
+    frequency, loop = np.asarray(frequency, float), np.asarray(loop, complex)
+    magnitude = np.log(np.abs(loop))
+    falls = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
+    if not len(falls):
+        raise NoFigure("the loop gain never falls through 1 in the sweep")
+    index = falls[-1]
+    share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+    low, high = np.log(frequency[index]), np.log(frequency[index + 1])
+    return float(np.exp(low + share * (high - low)))
+
+
+def persistence(t, y, trigger, settled, width=0.5e-3):
+    """Time from trigger until y falls below half the level that it holds.
+
+    The held level is the largest mean over windows of the given width from settled on, so a spike
+    while the output settles does not count as the peak.
     """
     t, y = _check(t, y)
-    after = t >= trigger
-    if after.sum() < 2:
-        raise NoFigure("the run ends at the trigger")
-    ta, ya = t[after], y[after]
-    peak = int(np.argmax(ya))
-    half = ya[peak] / 2
-    if ya[peak] <= 0:
-        raise NoFigure("the output never rises after the trigger")
-    rises = np.nonzero((ya[:-1] < half) & (ya[1:] >= half))[0]
-    rises = rises[rises < peak]
-    if len(rises):
-        rise = _cross(ta, ya, rises[0], half)
-    elif ya[0] >= half:
-        rise = ta[0]
-    else:
-        raise NoFigure("the output never rises through half its peak")
-    falls = np.nonzero((ya[:-1] >= half) & (ya[1:] < half))[0]
-    falls = falls[falls >= peak]
+    held = max(block_means(t, y, settled, t[-1], width))
+    if held <= 0:
+        raise NoFigure("the output holds no current of the triggered sign")
+    after = t >= settled
+    late_time, late = t[after], y[after]
+    if late[0] < held / 2:
+        raise NoFigure("the output is already below half its held level when it has settled")
+    falls = np.nonzero((late[:-1] >= held / 2) & (late[1:] < held / 2))[0]
     if not len(falls):
-        raise NoFigure("the output is still above half its peak when the run ends")
-    return float(_cross(ta, ya, falls[0], half) - rise)
+        raise NoFigure("the output is still above half its held level when the run ends")
+    return float(_cross(late_time, late, falls[0], held / 2) - trigger)

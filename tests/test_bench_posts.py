@@ -1,69 +1,7 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).parent.parent
-VDD = 1.8
-STEP = 10e-6
-
-
-def run_post(module, folder):
-    done = subprocess.run([sys.executable, "-m", f"benches.{module}", str(folder)], cwd=ROOT, capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures.setdefault(name, []).append(float(value))
-    return done.returncode, figures, done.stderr
-
-
-def logic(time, pulses):
-    high = np.zeros_like(time)
-    for rise, fall in pulses:
-        high[(time >= rise) & (time < fall)] = VDD
-    return high
-
-
-def write_row(folder, sign=1, pulses=None, iout_b=None, iout_a=None, stop=60e-3, edges=(20e-3, 25e-3, 30e-3), back=1e3,
-              window=(31.1e-3, 35.1e-3), charges=None):
-    """Row bench data of known content, as the row decks write it.
-
-    The decks integrate each output at the simulator's own steps, so a test may give that running charge exactly.
-    """
-    time = np.arange(0, stop + STEP / 2, STEP)
-    pulses = pulses or {}
-    currents = {"a": iout_a(time) if iout_a else 0 * time, "b": iout_b(time) if iout_b else 0 * time, "c": 0 * time}
-    columns = {"time": time}
-    for pixel in "abc":
-        columns[f"v(xrow.x{pixel}.pulse)"] = logic(time, pulses.get(pixel, []))
-    for pixel in "abc":
-        columns[f"v(xrow.fac_{pixel})"] = np.full_like(time, VDD)
-    for name in ["v(xrow.xb.vright)", "v(xrow.xb.vleft)", "v(xrow.xb.vpr)", "v(xrow.xb.vdif)"]:
-        columns[name] = 0 * time
-    for pixel in "abc":
-        columns[f"i(v.xsense_{pixel}.vsense)"] = currents[pixel]
-    for pixel in "abc":
-        charge = np.concatenate([[0], np.cumsum((currents[pixel][1:] + currents[pixel][:-1]) / 2 * np.diff(time))])
-        columns[f"charge_{pixel}"] = charges[pixel](time) if charges and pixel in charges else charge
-    folder.mkdir(exist_ok=True)
-    lines = [" ".join(columns)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns.values())]
-    (folder / "tran.txt").write_text("\n".join(lines) + "\n")
-    meta = {"window_start": window[0], "window_stop": window[1], "edge_a": edges[0], "edge_b": edges[1], "edge_c": edges[2],
-            "back_delay": back, "supply": VDD, "sign": sign}
-    (folder / "meta.txt").write_text("".join(f"{name} {value}\n" for name, value in meta.items()))
-    return folder
-
-
-def step_at(when, level, dip=None):
-    def current(time):
-        value = np.where(time >= when, level, 0.0)
-        if dip:
-            value = np.where((time > dip[0]) & (time < dip[1]), dip[2], value)
-        return value
-    return current
+from benchdata import VDD, run_post, step_at, write_row
 
 
 # SIGN
@@ -73,6 +11,20 @@ def test_sign_of_a_rightward_edge(tmp_path):
     assert code == 0
     assert figures["dir_na"] == [pytest.approx(100, rel=1e-3)]
     assert figures["pulses_b"] == [1] and figures["pulses_a"] == [0]
+
+
+def test_sign_gives_the_latency_of_b_and_c(tmp_path):
+    pulses = {"b": [(25.4e-3, 25.6e-3)], "c": [(30.7e-3, 30.9e-3)]}
+    folder = write_row(tmp_path / "run", iout_b=step_at(30e-3, 100e-9), pulses=pulses)
+    figures = run_post("sign", folder)[1]
+    assert figures["latency_ms"] == [pytest.approx(0.4, abs=0.02), pytest.approx(0.7, abs=0.02)]
+    assert figures["latency_spread_ms"] == [pytest.approx(0.3, abs=0.02)]
+
+
+def test_sign_gives_no_latency_without_both_pulses(tmp_path):
+    folder = write_row(tmp_path / "run", iout_b=step_at(30e-3, 100e-9), pulses={"b": [(25.4e-3, 25.6e-3)]})
+    figures = run_post("sign", folder)[1]
+    assert "latency_ms" not in figures and figures["dir_na"] == [pytest.approx(100, rel=1e-3)]
 
 
 def test_sign_turns_with_the_direction(tmp_path):
@@ -169,4 +121,4 @@ def test_startup_reports_early_pulses_and_facilitation_at_the_edge(tmp_path):
     assert code == 0
     assert figures["dir_na"] == [pytest.approx(90, rel=1e-3)]
     assert figures["early_pulses"] == [1]
-    assert figures["fac_a_v"] == [pytest.approx(VDD)]
+    assert figures["fac_drop_mv"] == [pytest.approx(0, abs=1e-6)] * 3

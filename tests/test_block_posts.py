@@ -1,17 +1,7 @@
 import numpy as np
 import pytest
 
-from test_bench_posts import run_post
-from test_pixel_posts import write_table
-
-
-def write_ac(folder, frequency, columns):
-    folder.mkdir(exist_ok=True)
-    names = " ".join(f"{name} {name}" for name in columns)
-    rows = [" ".join([f"{f:.9e}"] + [f"{part:.9e}" for value in values for part in (value.real, value.imag)])
-            for f, *values in zip(frequency, *columns.values())]
-    (folder / "ac.txt").write_text(f"frequency {names}\n" + "\n".join(rows) + "\n")
-    return folder
+from benchdata import VDD, logic, run_post, write_ac, write_table
 
 
 # PHOTORECEPTOR LOOP
@@ -104,3 +94,112 @@ def test_pr_step_refuses_steps_too_close(tmp_path):
     folder = step_run(tmp_path / "run", 0.1)
     (folder / "meta.txt").write_text("up 0.005\ndown 0.008\n")
     assert run_post("pr_step", folder)[0] == 1
+
+
+# DIFFERENTIATOR LOOP
+def test_diff_loop_margin_and_threshold(tmp_path):
+    frequency = np.logspace(-1, 7, 321)
+    loop = integrator_and_pole(frequency, 2 * np.pi * 3000, 2 * np.pi * 3000)
+    folder = write_ac(tmp_path / "run", frequency, {"v(vo)": -loop, "v(vg)": 1 + 0 * frequency})
+    (folder / "meta.txt").write_text("current 2.1e-11\n")
+    code, figures, _ = run_post("diff_loop", folder)
+    assert code == 0
+    assert figures["pm_deg"] == [pytest.approx(51.8, abs=0.3)]
+    assert figures["threshold_pa"] == [pytest.approx(21)]
+
+
+def test_diff_loop_refuses_a_zero_threshold_current(tmp_path):
+    frequency = np.logspace(-1, 7, 321)
+    loop = integrator_and_pole(frequency, 2 * np.pi * 3000, 2 * np.pi * 3000)
+    folder = write_ac(tmp_path / "run", frequency, {"v(vo)": -loop, "v(vg)": 1 + 0 * frequency})
+    (folder / "meta.txt").write_text("current 0\n")
+    assert run_post("diff_loop", folder)[0] == 1
+
+
+# DOUBLE PULSE
+def double_pulse_run(folder, classic, product, release):
+    time = np.arange(0, 60e-3, 10e-6)
+    free = np.where(time >= release, VDD, 0.0)
+    columns = {"time": time, "v(hit)": logic(time, classic), "v(pulse)": logic(time, product), "v(xthr.free)": free,
+               "v(vdif)": 0.2 + 0.1 * np.exp(-((time - 40.3e-3) / 0.2e-3) ** 2), "v(vpr)": 0.5 + 0 * time}
+    return write_table(folder, columns, {"cross": 40e-3, "supply": VDD})
+
+
+def test_double_pulse_counts_both_stages_and_times_the_second_pulse(tmp_path):
+    folder = double_pulse_run(tmp_path / "run", [(40.3e-3, 40.6e-3), (42e-3, 43.5e-3)], [(40.3e-3, 40.45e-3)], 50.5e-3)
+    code, figures, _ = run_post("double_pulse", folder)
+    assert code == 0
+    assert figures["classic_pulses"] == [2] and figures["holdoff_pulses"] == [1]
+    assert figures["classic_end_ms"] == [pytest.approx(3.5, abs=0.02)]
+    assert figures["pulse_ms"] == [pytest.approx(0.15, abs=0.02)]
+    assert figures["holdoff_end_ms"] == [pytest.approx(10.5, abs=0.02)]
+    assert figures["vdif_peak_mv"] == [pytest.approx(300, rel=1e-3)]
+
+
+def test_double_pulse_without_a_release_has_no_figures(tmp_path):
+    folder = double_pulse_run(tmp_path / "run", [(40.3e-3, 40.6e-3)], [(40.3e-3, 40.45e-3)], 1.0)
+    code, figures, error = run_post("double_pulse", folder)
+    assert code == 1 and not figures and "never rises" in error
+
+
+# OUTPUT CURRENT AND PERSISTENCE
+def output_run(folder, sign, level, names):
+    """The triggered direction node charges at 5 ms; the output holds level from 5.1 ms and decays to 0 from 15 to 35 ms."""
+    time = np.arange(0, 45e-3, 10e-6)
+    held = np.interp(time, [0, 5e-3, 5.1e-3, 15e-3, 35e-3, 45e-3], [0, 0, level, level, 0, 0])
+    node = np.interp(time, [0, 5e-3, 5.1e-3, 45e-3], [0, 0, VDD, 0.2])
+    columns = {"time": time, "i(v.xsense.vsense)": sign * held, "v(vright)": node if sign > 0 else 0 * time,
+               "v(vleft)": node if sign < 0 else 0 * time}
+    return write_table(folder, columns, names)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_iout_takes_the_triggered_sign(tmp_path, sign):
+    folder = output_run(tmp_path / "run", sign, 100e-9, {"trigger_end": 5.1e-3, "idle_stop": 4e-3, "supply": VDD, "sign": sign})
+    code, figures, _ = run_post("iout", folder)
+    assert code == 0
+    assert figures["dir_na"] == [pytest.approx(100, rel=1e-3)]
+    assert figures["idle_na"] == [pytest.approx(0, abs=1e-6)]
+
+
+def test_iout_of_the_wrong_sign_is_negative(tmp_path):
+    folder = output_run(tmp_path / "run", -1, 100e-9, {"trigger_end": 5.1e-3, "idle_stop": 4e-3, "supply": VDD, "sign": 1})
+    assert run_post("iout", folder)[1]["dir_na"] == [pytest.approx(-100, rel=1e-3)]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_persist_from_trigger_to_half_the_held_level(tmp_path, sign):
+    folder = output_run(tmp_path / "run", sign, 100e-9, {"trigger": 5e-3, "settled": 5.6e-3, "sign": sign})
+    code, figures, _ = run_post("persist", folder)
+    assert code == 0
+    assert figures["half_ms"] == [pytest.approx(20, abs=0.02)]
+
+
+def test_persist_fails_on_the_wrong_sign(tmp_path):
+    folder = output_run(tmp_path / "run", -1, 100e-9, {"trigger": 5e-3, "settled": 5.6e-3, "sign": 1})
+    assert run_post("persist", folder)[0] == 1
+
+
+# FACILITATION WINDOW
+def window_run(folder, early_level, late_level):
+    time = np.arange(0, 96e-3, 10e-6)
+    columns = {"time": time, "v(right_early)": np.where(time > 60e-3, early_level, 0.0),
+               "v(neighbour_left)": np.where(time > 60e-3, early_level - 0.05, 0.0),
+               "v(right_short)": np.where((time > 90e-3) & (time < 91e-3), late_level, 0.0),
+               "v(right_long)": np.where((time > 90e-3) & (time < 92e-3), 2 * late_level, 0.0)}
+    return write_table(folder, columns, {"early_end": 60.1e-3, "late": 90e-3, "supply": VDD})
+
+
+def test_window_open_and_closed(tmp_path):
+    code, figures, _ = run_post("window", window_run(tmp_path / "run", VDD - 0.01, 0.1))
+    assert code == 0
+    assert figures["open_right_mv"] == [pytest.approx(10, abs=0.01)]
+    assert figures["open_left_mv"] == [pytest.approx(60, abs=0.01)]
+    assert figures["closed_short_v"] == [pytest.approx(0.1)]
+    assert figures["closed_long_v"] == [pytest.approx(0.2)]
+
+
+def test_window_fails_without_its_times(tmp_path):
+    folder = window_run(tmp_path / "run", VDD, 0)
+    (folder / "meta.txt").write_text("early_end 0.0601\nsupply 1.8\n")
+    assert run_post("window", folder)[0] == 1

@@ -76,15 +76,6 @@ def test_window_outside_the_run_has_no_figure():
         measure.window_min([0, 1], [0, 1], 0.6, 0.5)
 
 
-def test_largest_block_mean_keeps_its_sign_whichever_comes_first():
-    t = np.linspace(0, 2, 2001)
-    first = np.where(t < 1, -3.0, 2.0)
-    second = np.where(t < 1, 2.0, -3.0)
-    assert measure.largest_block_mean(t, first, 0, 2, 1) == pytest.approx(-3, rel=1e-2)
-    assert measure.largest_block_mean(t, second, 0, 2, 1) == pytest.approx(-3, rel=1e-2)
-    assert measure.largest_block_mean(t, -first, 0, 2, 1) == pytest.approx(3, rel=1e-2)
-
-
 def test_charge_block_means_are_exact_under_a_fast_ripple():
     # 1 ms blocks of a current of 2 nA, then 5 nA, with a 1 MHz ripple of 50 nA that the coarse samples alias
     t = np.append(np.arange(0, 2e-3, 4.3e-6), 2e-3)
@@ -145,20 +136,50 @@ def test_phase_margin_refuses_a_falling_frequency():
 
 
 # PERSISTENCE
-def test_persistence_of_a_linear_decay():
-    # on at 10 ms to 100 nA, flat until 20 ms, then falls to 0 at 40 ms: half at 30 ms
-    t = np.array([0, 10e-3, 10.01e-3, 20e-3, 40e-3, 50e-3])
-    y = np.array([0, 0, 100e-9, 100e-9, 0, 0])
-    assert measure.persistence(t, y, 5e-3) == pytest.approx(20e-3 - 0.005e-3, abs=1e-6)
+def held_output(spike=0.0):
+    """On at 10 ms to 100 nA, held until 20 ms, then down to 0 at 40 ms: half its level at 30 ms."""
+    t = np.array([0, 10e-3, 10.01e-3, 10.05e-3, 10.1e-3, 20e-3, 40e-3, 50e-3])
+    y = np.array([0, 0, spike, 100e-9, 100e-9, 100e-9, 0, 0])
+    return t, y
+
+
+@pytest.mark.parametrize("spike", [100e-9, 900e-9, -900e-9])
+def test_persistence_of_a_linear_decay_ignores_the_settling_spike(spike):
+    t, y = held_output(spike)
+    assert measure.persistence(t, y, 10e-3, 10.5e-3) == pytest.approx(20e-3, abs=1e-6)
 
 
 def test_persistence_of_a_negative_output_needs_the_sign_turned():
-    t = np.array([0, 10e-3, 10.01e-3, 20e-3, 40e-3, 50e-3])
-    y = -np.array([0, 0, 100e-9, 100e-9, 0, 0])
+    t, y = held_output()
     with pytest.raises(NoFigure):
-        measure.persistence(t, y, 5e-3)
+        measure.persistence(t, -y, 10e-3, 10.5e-3)
 
 
 def test_persistence_still_high_at_the_end_has_no_figure():
+    t = np.array([0, 10e-3, 20e-3, 30e-3])
     with pytest.raises(NoFigure):
-        measure.persistence([0, 1e-3, 2e-3], [0, 1, 1], 0)
+        measure.persistence(t, np.array([0, 1.0, 1.0, 1.0]), 5e-3, 12e-3)
+
+
+def test_persistence_already_low_when_settled_has_no_figure():
+    t, y = held_output()
+    with pytest.raises(NoFigure):
+        measure.persistence(t, y, 10e-3, 35e-3)
+
+
+# CROSSINGS
+def test_first_rise_after_a_start():
+    t = np.linspace(0, 4, 401)
+    y = np.where((t % 2) < 1, 0.0, 1.0)
+    assert measure.first_rise(t, y, 0.5, 0) == pytest.approx(0.995, abs=0.01)
+    assert measure.first_rise(t, y, 0.5, 1.5) == pytest.approx(2.995, abs=0.01)
+    with pytest.raises(NoFigure):
+        measure.first_rise(t, y, 0.5, 3.5)
+
+
+def test_crossover_of_an_integrator_and_a_pole():
+    frequency = np.logspace(0, 6, 601)
+    # |L| = 1 where f^2 (1 + f^2/p^2) = u^2 with u = 1000 Hz and p = 10 kHz
+    assert measure.crossover(frequency, two_pole(2 * np.pi * 1000, 2 * np.pi * 1e4, frequency)) == pytest.approx(995.1, rel=2e-3)
+    with pytest.raises(NoFigure):
+        measure.crossover(frequency, 0.5 + 0j * frequency)

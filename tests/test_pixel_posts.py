@@ -1,15 +1,7 @@
 import numpy as np
 import pytest
 
-from test_bench_posts import VDD, logic, run_post
-
-
-def write_table(folder, columns, meta):
-    folder.mkdir(exist_ok=True)
-    lines = [" ".join(columns)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns.values())]
-    (folder / "tran.txt").write_text("\n".join(lines) + "\n")
-    (folder / "meta.txt").write_text("".join(f"{name} {value}\n" for name, value in meta.items()))
-    return folder
+from benchdata import VDD, logic, run_post, write_table
 
 
 def test_power_is_the_mean_over_the_window(tmp_path):
