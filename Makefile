@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest signoff demo clean
+.PHONY: all test pytest signoff demo ripple ripple-sign ripple-flicker clean
 
 all: test
 
@@ -19,7 +19,16 @@ signoff:
 
 demo:
 	signoff sim signoff/pipdir.toml row_function --corner tt -j 2
-	$(PYTHON) -m pipdir.demo build/signoff/pipdir.sim.row_function/spec/row_function build/demo/row_function.png
+	$(PYTHON) -m pipdir.demo build/signoff/pipdir.sim.row_function/spec/row_function doc/row_function.png
+
+# The supply-ripple benches, too long for CI (benches/ripple.toml says why). `make -j2 ripple` runs both side by side
+# and writes each bench's table of rows and CPU times to doc/ripple/.
+ripple: ripple-sign ripple-flicker
+
+ripple-sign ripple-flicker: ripple-%:
+	@mkdir -p doc/ripple
+	signoff sim benches/ripple.toml $(if $(filter sign,$*),sign_2ms,flicker) -j $(JOBS)
+	$(PYTHON) -m pipdir.record build/signoff/ripple.sim.$(if $(filter sign,$*),sign_2ms,flicker) doc/ripple/$(if $(filter sign,$*),sign_2ms,flicker).md
 
 clean:
 	rm -rf build

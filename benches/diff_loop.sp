@@ -54,5 +54,6 @@ alter iedge dc = $edge
 ac dec 40 0.1 10meg
 wrdata ac.txt v(vo) v(vg)
 echo "current $edge" > meta.txt
+rusage time
 .endc
 .end

@@ -11,6 +11,8 @@ def compute(folder):
     vdif = waves.column(table, "v(vdif)")
     figures = {"classic_pulses": len(classic), "holdoff_pulses": len(product),
                "vdif_peak_mv": measure.window_max(time, vdif, cross - 1e-3, time[-1]) * 1e3}
+    if classic and classic[0][1] is not None:
+        figures["classic_width_ms"] = (classic[0][1] - classic[0][0]) * 1e3
     if len(classic) >= 2:
         end = classic[1][1]
         if end is None:

@@ -39,5 +39,6 @@ linearize v(hit) v(pulse) v(xthr.free) v(vdif) v(vpr)
 wrdata tran.txt v(hit) v(pulse) v(xthr.free) v(vdif) v(vpr)
 echo "cross $&cross" > meta.txt
 echo "supply $&supply" >> meta.txt
+rusage time
 .endc
 .end

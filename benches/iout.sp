@@ -1,39 +1,6 @@
 Output current of one pixel's FTC and output OTA after a trigger at 10 ms transit
 .param direction=1 vout=0.9
-.include include/supply.spice
-.include include/bias_currents.spice
-.include include/sense.spice
-
-xsupply vdd 0 supply volts={vdd}
-xcurrents vdd 0 pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out bias_currents
-xbias vdd 0 pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out bias
-xftc vdd 0 pulse pulse_n fac_in trig_in fac vleft vright pb_fac nb_leak ftc
-xota vdd 0 vright vleft iout nb_out output_ota
-xsense iout 0 sense vout={vout}
-
-* WIRES
-cfac fac 0 15f $ estimated wire load, runs to the left neighbour
-ctrig pulse_n 0 15f $ estimated wire load, runs to the left neighbour
-cleft vleft 0 3f $ estimated wire load
-cright vright 0 3f $ estimated wire load
-ciout iout 0 10f $ estimated wire load
-
-* PULSES
-* For direction 1 this pixel fires 10 ms before its right neighbour, for -1 10 ms after it.
-* Both pulses behave as the threshold latch, with pulse_n leading pulse by one gate delay at the end, and
-* last 0.1 ms, the shortest pulse expected, so the direction node has the least time to charge.
-* The neighbour's facilitation stays low from its pulse to the end of the run, well inside its window.
-.param own={direction > 0 ? 5m : 15m}
-.param other={direction > 0 ? 15m : 5m}
-.param width=0.1m edge=5n lag=5n
-vpulse pulse_drive 0 pwl(0 0 {own} 0 {own+edge} {vdd} {own+width+lag} {vdd} {own+width+lag+edge} 0)
-vpulse_n pulse_n_drive 0 pwl(0 {vdd} {own+lag} {vdd} {own+lag+edge} 0 {own+width} 0 {own+width+edge} {vdd})
-vtrig trig_drive 0 pwl(0 {vdd} {other+lag} {vdd} {other+lag+edge} 0 {other+width} 0 {other+width+edge} {vdd})
-vfac fac_drive 0 pwl(0 {vdd} {other} {vdd} {other+1u} 0)
-rpulse pulse_drive pulse 10k
-rpulse_n pulse_n_drive pulse_n 10k
-rtrig trig_drive trig_in 10k
-rfac fac_drive fac_in 100k
+.include include/ftc_bench.spice
 
 * TIMING
 * The output is read 1 to 2 ms after the trigger, once the column line has settled and while the
@@ -54,5 +21,6 @@ echo "trigger_end $&trigger_end" > meta.txt
 echo "idle_stop $&idle_stop" >> meta.txt
 echo "supply $&supply" >> meta.txt
 echo "sign $&sign" >> meta.txt
+rusage time
 .endc
 .end

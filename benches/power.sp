@@ -16,5 +16,6 @@ linearize energy
 wrdata tran.txt energy
 echo "window_start $&window_start" > meta.txt
 echo "window_stop $&window_stop" >> meta.txt
+rusage time
 .endc
 .end

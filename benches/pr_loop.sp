@@ -27,5 +27,6 @@ set wr_vecnames
 save v(vfb) v(fb)
 ac dec 40 1 100meg
 wrdata ac.txt v(vfb) v(fb)
+rusage time
 .endc
 .end

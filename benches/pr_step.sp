@@ -32,5 +32,6 @@ linearize v(vfb) v(vpr)
 wrdata tran.txt v(vfb) v(vpr)
 echo "up $&up" > meta.txt
 echo "down $&down" >> meta.txt
+rusage time
 .endc
 .end

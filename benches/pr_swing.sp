@@ -32,5 +32,6 @@ wrdata tran.txt v(vpr)
 echo "cross $&cross" > meta.txt
 echo "ramp $&ramp" >> meta.txt
 echo "polarity $&polarity" >> meta.txt
+rusage time
 .endc
 .end

@@ -49,5 +49,6 @@ wrdata tran.txt v(right_early) v(neighbour_left) v(right_short) v(right_long)
 echo "early_end $&early_end" > meta.txt
 echo "late $&late" >> meta.txt
 echo "supply $&supply" >> meta.txt
+rusage time
 .endc
 .end

@@ -2,8 +2,10 @@ Design review of the plan
 =========================
 
 The plan was read by reviewers who had no part in it, each hunting one kind of
-failure, and later once more by a second reader. Each finding below is a case
-that breaks the plan as first written. The table gives its severity, what was
+failure, and later once more by a second reader (cases 11 and 12). Each finding below
+is a case that breaks the plan as first written, found by reading and hand
+arithmetic. Case 11 was then checked in simulation before the differentiator
+was designed, and case 12 by the mismatch run that now covers it. The table gives its severity, what was
 changed, and the row or run that now covers it. A row name is a row of
 ``signoff/pipdir.toml`` or of the locked limits that it includes.
 
@@ -31,7 +33,8 @@ changed, and the row or run that now covers it. A row name is a row of
        at the threshold current. A 10 nA OTA into 30 fF leaves about
        2 degrees of phase margin.
      - high
-     - A slow OTA, with the loop shaped as described under case 11.
+     - The follower always carries a standing current, which moves its pole
+       far above the OTA's crossover (case 11).
      - ``differentiator_phase_margin``
    * - 3
      - With a fast OTA the falling-edge pulse and the recovery pulse merge into
@@ -78,8 +81,11 @@ changed, and the row or run that now covers it. A row name is a row of
    * - 8
      - The run-time estimate took the low end of every range.
      - medium
-     - Budget on 270 to 360 CPU minutes, and record the CI time.
-     - the CPU time of each bench in the README
+     - Budget on 270 to 360 CPU minutes, and record the CI time. The budget
+       still failed: a full run took about 19 CPU hours, 90% of it in the
+       supply-ripple benches (``doc/failures.rst``). Those run in
+       ``make ripple``, recorded in ``doc/ripple/``, and their rows stay open.
+     - the CPU time of each bench in the README, ``ripple_sign_check`` in CI
    * - 9
      - The photoreceptor's cascode had no bias line, so no reference in the
        power count and no decoupling under the ripple.
@@ -99,5 +105,25 @@ changed, and the row or run that now covers it. A row name is a row of
        for 45 degrees makes the dead zone take 2.5 to 10 ms to cross, too slow
        for a 2 ms transit.
      - high
-     - DIFFERENTIATOR_FIX
-     - ``differentiator_phase_margin``, DIFFERENTIATOR_ROW
+     - The complementary follower pair is replaced by one nFET follower with a
+       standing 2.3 nA sink, so the loop has no dead zone and its follower
+       pole sits near 14 kHz. The capacitor current is read at the other
+       plate by a rectifier outside the loop, which folds the rising-edge
+       current into the falling-edge path. The OTA (0.5 nA into 0.29 pF)
+       crosses near 3 kHz with 88 degrees, and a pulse follows the crossing
+       of a 0.2 ms ramp by 0.3 to 0.7 ms. The plan's slew budget of 0.5 V/ms
+       served the old follower pole and no longer applies.
+     - ``differentiator_phase_margin``, ``pulse_latency`` and
+       ``latency_spread`` (bench ``sign_2ms``), ``sign_2ms``
+   * - 12
+     - The latency spread was bounded at 0.3 ms in mismatch, but every sign
+       bench used identical pixels and the mismatch benches only counted one
+       pixel's pulses. With B's tail current 10 mV weak and C's 10 mV strong,
+       B's dead-zone crossing took 2.7 ms and C's 1.5 ms, so at 2 ms transit
+       B's pulse overlapped C's facilitation and charged vleft as well.
+     - high
+     - The dead zone is gone (case 11), so the latency no longer hangs on a
+       tail current. A mismatch run on a 74% edge at 2 ms transit prints each
+       sample's latency and pulse width.
+     - ``mismatch_latency_spread`` and ``mismatch_pulse_width`` (bench
+       ``mc_latency``)

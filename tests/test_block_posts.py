@@ -131,6 +131,7 @@ def test_double_pulse_counts_both_stages_and_times_the_second_pulse(tmp_path):
     assert code == 0
     assert figures["classic_pulses"] == [2] and figures["holdoff_pulses"] == [1]
     assert figures["classic_end_ms"] == [pytest.approx(3.5, abs=0.02)]
+    assert figures["classic_width_ms"] == [pytest.approx(0.3, abs=0.02)]
     assert figures["pulse_ms"] == [pytest.approx(0.15, abs=0.02)]
     assert figures["holdoff_end_ms"] == [pytest.approx(10.5, abs=0.02)]
     assert figures["vdif_peak_mv"] == [pytest.approx(300, rel=1e-3)]

@@ -29,3 +29,38 @@ def test_pixel_pulses_fails_without_the_differentiator(tmp_path):
     columns = {"time": time, "v(xpixel.pulse)": 0 * time}
     code, figures, error = run_post("pixel_pulses", write_table(tmp_path / "run", columns, {"supply": VDD}))
     assert code == 1 and not figures and "vdif" in error
+
+
+# MISMATCH LATENCY
+def latency_run(folder, pulses, edge=5e-3):
+    time = np.arange(0, 8e-3, 5e-6)
+    columns = {"time": time, "v(xpixel.pulse)": logic(time, pulses),
+               "v(xpixel.vdif)": 0.3 + 0.2 * np.exp(-((time - 5.3e-3) / 0.2e-3) ** 2), "v(xpixel.vpr)": 0.7 + 0 * time}
+    return write_table(folder, columns, {"supply": VDD, "edge": edge})
+
+
+def test_mc_latency_times_the_first_pulse_from_the_crossing(tmp_path):
+    code, figures, _ = run_post("mc_latency", latency_run(tmp_path / "run", [(5.4e-3, 5.55e-3), (7e-3, 7.1e-3)]))
+    assert code == 0
+    assert figures["latency_ms"] == [pytest.approx(0.4, abs=0.01)]
+    assert figures["width_ms"] == [pytest.approx(0.15, abs=0.01)]
+    assert figures["pulses"] == [2]
+    assert figures["vdif_peak_mv"] == [pytest.approx(500, rel=1e-3)]
+
+
+def test_mc_latency_of_a_pulse_before_the_crossing_is_negative(tmp_path):
+    code, figures, _ = run_post("mc_latency", latency_run(tmp_path / "run", [(4.7e-3, 4.8e-3)]))
+    assert code == 0 and figures["latency_ms"] == [pytest.approx(-0.3, abs=0.01)]
+
+
+@pytest.mark.parametrize("pulses", [[], [(7.9e-3, 9e-3)]])
+def test_mc_latency_fails_without_a_whole_pulse(tmp_path, pulses):
+    code, figures, error = run_post("mc_latency", latency_run(tmp_path / "run", pulses))
+    assert code == 1 and not figures and "pulse" in error
+
+
+def test_mc_latency_fails_without_the_crossing_time(tmp_path):
+    folder = latency_run(tmp_path / "run", [(5.4e-3, 5.55e-3)])
+    (folder / "meta.txt").write_text(f"supply {VDD}\n")
+    code, figures, error = run_post("mc_latency", folder)
+    assert code == 1 and not figures and "edge" in error

@@ -61,3 +61,24 @@ def test_read_values_refuses_a_garbled_or_short_file(tmp_path):
         waves.read_values(path, ["window_start", "window_stop"])
     with pytest.raises(BadData):
         waves.read_values(tmp_path / "missing.txt", ["window_start"])
+
+
+# RUN TIME
+def test_bench_times_add_up_by_bench(tmp_path):
+    from pipdir import runtime
+    for bench, point, seconds in [("flicker", "tt_ibg_1n", 120.5), ("flicker", "ff_hot_ibg_1n", 60), ("iout", "tt_vout_0.6", 1.5)]:
+        folder = tmp_path / bench / point
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"No. of Data Rows : 10\nTotal analysis time (seconds) = {seconds}\n")
+    assert runtime.bench_times(tmp_path) == {"flicker": (2, 180.5), "iout": (1, 1.5)}
+
+
+def test_bench_times_refuse_an_unfinished_run(tmp_path):
+    from pipdir import runtime
+    folder = tmp_path / "sign_2ms" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Doing analysis at TEMP = 27\n")
+    with pytest.raises(ValueError, match="did not finish"):
+        runtime.bench_times(tmp_path)
+    with pytest.raises(ValueError, match="no run logs"):
+        runtime.bench_times(tmp_path / "empty")

@@ -62,4 +62,5 @@ echo "edge_c $&edge_c" >> meta.txt
 echo "back_delay $&back_delay" >> meta.txt
 echo "supply $&supply" >> meta.txt
 echo "sign $&sign" >> meta.txt
+rusage time
 .endc

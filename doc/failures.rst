@@ -1,0 +1,170 @@
+Design failures
+===============
+
+Each note is a design that did not work in simulation, why, and what replaced
+it. The notes are grouped by block, in the order in which they were met.
+
+Photoreceptor
+-------------
+
+Mirror ratios set by width
+   A load of w=0.42 mirrored from a reference of w=4.2 gave 1.2 nA instead of
+   100 pA, because the current per micrometre of pfet_01v8 changes about ten
+   times between W=1 and W=8. Every ratioed mirror is now built from units
+   equal to the pixel device, with the reference as ``m`` units.
+
+Cascode in triode
+   The first cascode left the input device's drain at 33 mV, in triode. A
+   short, narrow cascode then could not carry the load current, and the
+   operating point latched with vpr at 1.14 V. The cascode was sized so that
+   the input device's drain sits near 2.7 UT at every corner.
+
+Leakage of the default gmin
+   ngspice's default gmin of 1 pS leaks about 0.5 pA at every junction, as
+   much as the adaptive element carries. vpr moved by 40 to 50 mV and the
+   slope of slow edges fell by 20 to 25%. gmin is set to 1e-14 S in the
+   sign-off configuration for every bench.
+
+Diode-connected adaptive element
+   At 0.15 V its current ran from 12 fA at ss_cold to 10 pA at ff_hot, about
+   800 times. No size gave a visible recovery at tt and kept the gain on 5 ms
+   ramps at ff_hot. It was replaced by two unbalanced follower pairs whose
+   sinh-shaped current is scaled by the nb_cas reference, not by a threshold
+   voltage.
+
+Current-limited follower as the adaptive element
+   Robust over corners, but it cost 12 to 16 degrees of phase margin at 26 pA
+   (61 instead of 77 degrees), so it was dropped.
+
+Swing window
+   The resting level spreads by 0.38 V over corners and backgrounds, and the
+   two edges add 0.17 and 0.16 V, more than fits between the photoreceptor's
+   own floor and the top of the differentiator's input range. Long devices cut
+   the spread from 0.41 V. The remaining margin was split, with the top at
+   0.904 V (ss_cold) and the bottom at 0.189 V (ff_hot).
+
+Overshoot read on a drifting node
+   Adaptation makes vfb drift by about 1% of a small step, which read as 1.6%
+   overshoot where the damping gives about 0.2%. The step bench now measures
+   against a line fitted to the settled drift.
+
+Differentiator and threshold stage
+----------------------------------
+
+Complementary follower pair
+   With the plan's nFET and pFET followers and a 0.5 V/ms OTA, the loop had 23
+   degrees (rising) and 26 degrees (falling) at the threshold current, and the
+   dead zone was about 1.0 V. The pFET follower also needs 0.75 to 0.9 V of
+   gate drive at 0.1 to 1 nA, so at 1.62 V the capacitor node could only move
+   in a window of about 0.17 V. The loop now has one nFET follower with a
+   standing 2.3 nA sink, so it has no dead zone, and the capacitor current is
+   read at the other plate by a rectifier outside the loop.
+
+Rectifier standing current too small
+   With 1.6 pA of standing current the rectifier's band swallowed most of a
+   slow edge, and the pulse came 1.1 to 1.8 ms after the crossing. About 5 pA
+   and smaller inverter gates brought the latency to 0.28 to 0.62 ms.
+
+Matching against speed
+   Small mirrors gave a trip current spread of 30%. Mirrors of 16 um2 halved
+   it but slowed the chain to 1.8 ms of latency. Large devices are used only
+   where the node speed does not matter, for a spread of 15%.
+
+Schmitt-trigger hold-off
+   The hold node's Schmitt trigger rang under trapezoidal integration and cut
+   the hold-off to 4.4 ms at ss_cold.
+
+Latch-based hold-off
+   A latch in the pulse path went metastable or flipped on its own at 10 to
+   20 us steps, even with Gear integration, and gave missing or extra pulses.
+   The stage now keeps every state on a capacitor node (hold, pulse width),
+   with no bistable gate pair. The fast path on the width node first flipped
+   within one step, and limiting its current to 0.45 nA cured that. A release
+   order that first gave a spurious pulse was fixed by moving the trip points
+   apart (pulse gate near 0.5 V, free_b between 0.85 and 1.4 V).
+
+Loop bench at the threshold current
+   With the whole threshold stage on vdif, the operating point at the
+   threshold current had no unique solution, because the stage sat at its trip
+   point. The loop bench loads vdif with the amplifier and inverters only.
+
+Classic second pulse not reproduced
+   After a fast falling 74% edge the photoreceptor recovers by only about
+   0.12 V (transient gain 3), and the differentiator, which has no dead zone,
+   follows the recovery at once. The classic stage's response to the edge and
+   to the recovery then merge into one pulse of 1.66 ms at tt and 1 nA, where
+   the specification records two pulses. This merged pulse is the hazard of
+   the plan's case 3, and PIPDIR's fixed 0.15 ms pulse and hold-off remove it,
+   but the classic row counts separate pulses and stays open. A rectifier
+   standing current of 13 pA instead of 5 pA, and nb_cas references of 0.5 and
+   1 nA instead of 0.25 nA (faster adaptation), still gave one pulse (1.3 to
+   1.7 ms wide).
+
+FTC
+---
+
+Facilitation ramp from VSS
+   Discharged to VSS, the facilitation window ended at about 70 ms at ss_cold
+   and after 95 ms at ff_hot, because the gate drive at which the switch still
+   charges the direction node in 0.1 ms spans 0.78 to 1.34 V over the corners.
+   A clamp of a pFET and an nFET diode now holds fac about 1.6 V below VDD
+   during the pulse, so the window ends at a fixed VDD - fac.
+
+Clamp switch at the VDD end
+   The diodes' gate capacitance followed fac through subthreshold leakage when
+   hot, which made the window 9% longer at 70 C. The switch moved to the fac
+   end, as an nFET gated by pulse.
+
+Slow close of the window
+   At tt a 1 ms trigger 85 ms after the facilitating pulse still charged vright
+   to 1.29 V, because the switches took about 20 ms to turn off along the slow
+   ramp. A window-end circuit (an hvt sense device on fac and an hvt pull-up)
+   now snaps fac to VDD about 4 ms after the switches stop charging. An svt
+   sense device tripped about 14 ms late.
+
+Current-limited discharge
+   A discharge mirrored from nb_leak gave 5 nA where about 50 nA was needed,
+   and its gate swing kicked the shared line. It was replaced by the clamp.
+
+Persistence read from the charging spike
+   The output's ±0.9 uA spike while the direction node charges was taken as
+   the peak, and persistence read about 1e-5 ms. The held level is now the
+   largest 0.5 ms mean after the output has settled.
+
+Row
+---
+
+Operating point of the row at ss_cold
+   With gmin at 1e-15 S, the row's operating point at ss_cold and a 2.6 nA
+   start failed, and ngspice fell back to a transient operating point. That
+   left the hold-off of the first pixel blanking at t = 0, so the first edge
+   at 5 ms gave no pulse (sign_50ms, ss_cold, 10 nA, rising, leftward). At
+   1e-14 S the operating point converges, and the leakage of 5 fA a junction
+   is far below every current in the pixel.
+
+Simulation
+----------
+
+Run time of the supply-ripple benches
+   A full sign-off run took about 19 CPU hours, against the plan's 270 to 360
+   CPU minutes, and did not end within CI's 120 minutes on 8 cores. The 24
+   runs of sign_2ms (about 27 CPU minutes each, 8.3 ms of ripple) and the 6 of
+   flicker (64 to 90 CPU minutes, 20 ms of ripple) took about 90% of it.
+   ngspice lands on the four corners of every 1 us ripple cycle and restarts
+   its step at a tenth of the last one after each, so it takes about 32
+   timepoints a microsecond, at 2.8 Newton iterations each, for the row's 269
+   transistors: about 190 CPU seconds a millisecond of ripple. A square built
+   as a behavioural source, with no breakpoints, ran in 4 timepoints a cycle
+   but put no point on any edge, so the 2 ns edges were not simulated. XSPICE's
+   square model took as many steps as the pulse source. The two benches now
+   run in ``make ripple`` (``benches/ripple.toml``), which records every point
+   and corner in ``doc/ripple/``, and their rows stay open. CI runs the sign_2ms
+   deck at the point that was worst in the sweep (row ``ripple_sign_check``).
+
+Device bypass
+   ngspice's device bypass made the ripple benches 1.3 times faster over a
+   whole run, but it changed the result: at tt, 1 nA, rightward and rising,
+   pixel B's vpr differed by 8 mV before its crossing and B gave no pulse. The
+   bypass tolerances include the absolute current tolerance of 1 pA, as large
+   as the pixel's smallest currents. With a 1 fA tolerance the gain fell to
+   about 1.2. Bypass is not used.

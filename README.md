@@ -1,0 +1,118 @@
+# PIPDIR
+
+PIPDIR is one axis of a direction-of-motion pixel for a focal-plane motion array, on SKY130 1.8 V devices. Each pixel turns a passing intensity edge into a single pulse, opens a facilitation window, and compares the order in which it and its right neighbour fire (facilitate, trigger and compare, "Pulse-Based 2-D Motion Sensors", Section IV-B). The output is a current of about 100 nA whose sign is the direction of motion and which holds for about 17 ms. A hold-off in the threshold stage blanks the stage for about 10 ms after each pulse, so a late second pulse from the differentiator cannot trigger the wrong direction.
+
+```
+ photodiode (bench)                            fac_in  trig_in  (from the right neighbour)
+      |                                           |       |
+  pd  v                                           v       v
+ [photoreceptor]--vpr-->[differentiator]--vdif-->[threshold + hold-off]--pulse, pulse_n-->[ftc]--vleft, vright-->[output OTA]--> iout
+                                                                                             |        |
+                                                                                          fac_out  trig_out (to the left neighbour)
+ [bias] at the array edge: bench currents into diode-connected references, one gate line for every pixel
+```
+
+## Results
+
+All figures are from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/pipdir.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Each is the worst over the points that the row names.
+
+| Row | Limit | Worst result | Corners and points | Status |
+|---|---|---|---|---|
+| function_typical: middle output in the edge direction, 10 ms transit, 1 nA | at least 50 nA | 103.1 nA | tt, both directions | met |
+| function_corners: the same at every corner | at least 50 nA | 99.9 nA | ss_cold, rightward | met |
+| sign_2ms: correct sign at 2 ms transit under 1 MHz supply ripple | at least 50 nA | 99.9 nA | ss_cold, rightward, 100 pA, rising | met (schematic) |
+| sign_50ms: correct sign at 50 ms transit | at least 50 nA | 98.4 nA | ss_cold, rightward, 10 nA, rising | met (schematic) |
+| one_pulse_per_edge: pulses per edge of a bar at 2 ms transit | exactly 1 | 1 | every corner, 100 pA and 10 nA | met (schematic) |
+| flicker_no_pulse: pulses in 20 ms of 10% 120 Hz flicker under ripple | 0 | FLICKER_PULSES | every corner, 100 pA and 10 nA | FLICKER_STATUS |
+| flicker_iout: largest 1 ms mean of \|iout\| in the same run | at most 5 nA | FLICKER_IOUT | FLICKER_IOUT_WHERE | FLICKER_STATUS |
+| output_current: triggered output into 0.6 to 1.2 V | 75 to 125 nA | 99.4 to 108.2 nA | every corner, 0 and 70 C | met |
+| persistence: output above half its held level | 10 to 30 ms | 15.6 to 18.0 ms | every corner, 0 and 70 C | met |
+| mismatch_fires: 20 mismatch samples fire on a 50 ms transit edge | at least 1 pulse | 1 pulse in each of 80 runs | tt, both polarities, 100 pA and 10 nA | met |
+| mismatch_silent: 20 mismatch samples in 20 ms of flicker | 0 pulses | 0 in each of 40 runs | tt, 100 pA and 10 nA | met |
+| power: one pixel with its own bias references at 100 pA | at most 0.7 uW | 0.031 uW | tt | met |
+| photoreceptor_phase_margin | at least 45 degrees | 83.2 degrees | ff_hot, 100 pA | met |
+| differentiator_phase_margin: at the threshold current | at least 45 degrees | 88.1 degrees | ff_hot, 10 nA, falling | met |
+| startup_sign: edge 100 ms after a 1 ms supply ramp at 100 pA | at least 50 nA | 99.9 nA | ss_cold, rightward | met |
+| double_pulse_classic: classic stage without hold-off, fast falling edge | at least 2 pulses | 1 pulse of 1.66 ms | tt, 1 nA | unmet, open |
+| double_pulse_removed: the same edge with the hold-off | exactly 1 | 1 pulse of 0.15 ms, hold-off to 10.7 ms | tt, 1 nA | met |
+| model_persistence, model_speed_range | model against transistors | not built | | open |
+
+The project's own rows cover cases of the design review that no row of the specification covers.
+
+| Row | Limit | Worst result | Status |
+|---|---|---|---|
+| pr_swing_top: highest vpr on a rising edge at 10 nA, ss_cold | at most 0.95 V | 0.904 V | met |
+| pr_swing_bottom: lowest vpr on a falling edge at 100 pA, ff_hot | at least 0.18 V | 0.1885 V | met |
+| pr_step_overshoot: photoreceptor step at 26 pA (70 degrees) | at most 1.4% | 0.59% (ff_hot) | met |
+| pulse_latency: pulse after the crossing, 2 ms transit | at most 1 ms | 0.634 ms (ss_cold, 100 pA) | met |
+| latency_spread: B against C at 100 pA, no mismatch | at most 0.3 ms | 0.008 ms | met |
+| startup_quiet: pulses between supply ramp and edge | 0 | 0 | met |
+| startup_unfacilitated: fac below VDD when the edge arrives | at most 100 mV | 0 mV | met |
+| facilitation_open: direction node after a trigger 55 ms into the window | within 200 mV of VDD | 0.011 mV | met |
+| facilitation_closed: direction node after a 1 ms trigger at 85 ms | at most 0.3 V | 0.005 V | met |
+
+The Verilog-A model, the layout and the planted faults are not built yet, so the model rows, the DRC and LVS checks and the extracted re-simulation of the rows marked "extracted" in the specification are open. `signoff/pending` lists every open item with its reason and best figure.
+
+## Signals
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| pd | input | photodiode cathode |
+| fac_out | output | own facilitation, low while facilitated, to the left neighbour |
+| trig_out | output | own pulse, active low, to the left neighbour |
+| fac_in, trig_in | input | the same two signals from the right neighbour |
+| iout | output | positive (out of the pixel) for rightward motion, held by the column sense amplifier |
+| pb_pr, pb_thr, pb_fac | input | pFET bias lines: photoreceptor load, threshold source, facilitation leak |
+| nb_cas, nb_diff, nb_hold, nb_leak, nb_out | input | nFET bias lines: photoreceptor cascode and adaptation, differentiator, hold-off leak, direction leaks, output tail |
+
+Each bias line comes from one diode-connected reference in `cells/bias.spice`, fed by a bench current.
+
+| Line | Reference current | Pixel current |
+|---|---|---|
+| pb_pr | 0.9 nA | 90 pA load |
+| nb_cas | 0.25 nA | cascode gate, 2 x 110 pA adaptation tails |
+| nb_diff | 1 nA | 0.5 nA OTA tail, 2.3 nA follower sink |
+| pb_thr | 260 pA | 26 pA threshold and timing sources |
+| nb_hold | 300 pA | 30 pA hold-off leak |
+| pb_fac | 125 pA | 12.5 pA facilitation leak |
+| nb_leak | 390 pA | 39 pA on each direction node and the window sense |
+| nb_out | 10 nA | 100 nA output tail |
+
+## Blocks
+
+| Block | File | Design |
+|---|---|---|
+| Photoreceptor | `cells/photoreceptor.spice` | Delbrück adaptive photoreceptor, cascoded nFET input, MIM divider with a transient gain of 3, and an adaptive element of two unbalanced follower pairs whose sinh-shaped current is set by nb_cas |
+| Differentiator | `cells/differentiator.spice` | five-transistor OTA with a pFET input pair driving one nFET follower with a standing sink current, so the loop has no dead zone; the capacitor current is rectified at the other plate and both signs are folded into one nFET diode (vdif) |
+| Threshold | `cells/threshold.spice` | `threshold_core` (the two-transistor amplifier and two inverters of the classic stage) wrapped by the hold-off: a hit fills a hold node that a 30 pA leak empties in about 10 ms, and a width node sets a pulse of about 0.15 ms |
+| FTC | `cells/ftc.spice` | facilitation MIM to VDD with a clamped discharge and a window-end pull-up, two direction MIMs charged through series pFETs and discharged by nFET leaks |
+| Output OTA | `cells/output_ota.spice` | nFET pair on vright and vleft, pFET mirror, 100 nA tail |
+| Bias | `cells/bias.spice` | one reference per line, each decoupled to its own rail |
+
+`cells/pixel.spice` joins the five blocks into the core, with estimated wire loads, and closes the photoreceptor and differentiator loops (nets vfb and vo), so that the loop benches can break them at a gate. `cells/row.spice` holds three cores and one bias block.
+
+## Tools and commands
+
+The project needs ngspice (45), Python 3 with the packages of `requirements.txt`, and the sign-off command `signoff`, which runs the benches at every corner and judges each figure against the specification's limits in `signoff/pipdir.limits.toml`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make demo` | runs the row at tt with a rightward and a leftward edge and writes `doc/row_function.png` (photocurrents, pulses and outputs) |
+| `make test` | runs the measurement tests (pytest) and `signoff run` on each configuration in `signoff/` |
+| `.ci/run` | installs the packages, runs `make test`, prints the CPU time of each bench and the open items |
+
+`doc/row_function.png` is generated by `make demo` (`pipdir/demo.py`) and committed with it.
+
+![Row at tt](doc/row_function.png)
+
+## Benches
+
+Every bench is a plain ngspice deck in `benches/`, and its figures are computed by a post script of the same name with the measurement module `pipdir/` from the waveforms that the deck writes. Stimuli follow the specification: a 74% edge ramps over a tenth of the transit time, the photodiode is the kit's 20 um by 20 um device with its own dark current, the supply has a 1 ohm source resistance and, where a row asks for it, a 50 mV 1 MHz square ripple with 2 ns edges, and each output is held at 0.9 V by a sense amplifier with 1 pF of column line.
+
+RUNTIME_TABLE
+
+## Documents
+
+- `doc/design_review.rst`: the cases found in the plan, their fixes and the rows that cover them.
+- `doc/failures.rst`: designs that failed in simulation, with cause and fix.
