@@ -82,10 +82,10 @@ changed, and the row or run that now covers it. A row name is a row of
      - The run-time estimate took the low end of every range.
      - medium
      - Budget on 270 to 360 CPU minutes, and record the CI time. The budget
-       still failed: a full run took about 19 CPU hours, 90% of it in the
+       still failed: a full run needed about 19 core-hours, 90% of it in the
        supply-ripple benches (``doc/failures.rst``). Those run in
        ``make ripple``, recorded in ``doc/ripple/``, and their rows stay open.
-     - the CPU time of each bench in the README, ``ripple_sign_check`` in CI
+     - the run time of each bench in the README, ``ripple_sign_check`` in CI
    * - 9
      - The photoreceptor's cascode had no bias line, so no reference in the
        power count and no decoupling under the ripple.

@@ -146,14 +146,15 @@ Simulation
 ----------
 
 Run time of the supply-ripple benches
-   A full sign-off run took about 19 CPU hours, against the plan's 270 to 360
-   CPU minutes, and did not end within CI's 120 minutes on 8 cores. The 24
-   runs of sign_2ms (about 27 CPU minutes each, 8.3 ms of ripple) and the 6 of
-   flicker (64 to 90 CPU minutes, 20 ms of ripple) took about 90% of it.
+   A full sign-off run needed about 19 core-hours, against the plan's 270 to
+   360 CPU minutes, and did not end within CI's 120 minutes on 8 cores. With
+   one run a core, the 24 runs of sign_2ms (about 27 minutes each, 8.3 ms of
+   ripple) and the 6 of flicker (64 to 90 minutes, 20 ms of ripple) took about
+   90% of it.
    ngspice lands on the four corners of every 1 us ripple cycle and restarts
    its step at a tenth of the last one after each, so it takes about 32
    timepoints a microsecond, at 2.8 Newton iterations each, for the row's 269
-   transistors: about 190 CPU seconds a millisecond of ripple. A square built
+   transistors: about 190 s a millisecond of ripple, one run a core. A square built
    as a behavioural source, with no breakpoints, ran in 4 timepoints a cycle
    but put no point on any edge, so the 2 ns edges were not simulated. XSPICE's
    square model took as many steps as the pulse source. The two benches now

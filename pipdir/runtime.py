@@ -1,4 +1,8 @@
-"""CPU time of each bench of a sign-off run, from the analysis time that every deck prints to its log."""
+"""Run time of each bench of a sign-off run, from the analysis time that every deck prints to its log.
+
+ngspice's "Total analysis time" is elapsed time, not CPU time. With one run a core and nothing else on the machine,
+as in CI, the two are close; where more runs than cores share the machine, the elapsed time is longer.
+"""
 
 import re
 import sys
@@ -24,7 +28,7 @@ def bench_times(spec):
 def main(spec):
     times = bench_times(spec)
     total = sum(seconds for _, seconds in times.values())
-    print(f"{'bench':<16} {'runs':>5} {'CPU min':>9} {'share':>6}")
+    print(f"{'bench':<16} {'runs':>5} {'run min':>9} {'share':>6}")
     for bench, (runs, seconds) in sorted(times.items(), key=lambda item: -item[1][1]):
         print(f"{bench:<16} {runs:>5} {seconds / 60:>9.1f} {100 * seconds / total:>5.0f}%")
     print(f"{'all':<16} {sum(runs for runs, _ in times.values()):>5} {total / 60:>9.1f}")
