@@ -27,8 +27,11 @@ ripple: ripple-sign ripple-flicker
 
 ripple-sign ripple-flicker: ripple-%:
 	@mkdir -p doc/ripple
-	signoff sim benches/ripple.toml $(if $(filter sign,$*),sign_2ms,flicker) -j $(JOBS)
-	$(PYTHON) -m pipdir.record build/signoff/ripple.sim.$(if $(filter sign,$*),sign_2ms,flicker) doc/ripple/$(if $(filter sign,$*),sign_2ms,flicker).md
+	signoff sim benches/ripple.toml $(RIPPLE_$*) -j $(JOBS)
+	$(PYTHON) -m pipdir.record doc/ripple/$(RIPPLE_$*).md $(RIPPLE_$*) build/signoff/ripple.sim.$(RIPPLE_$*)
+
+RIPPLE_sign := sign_2ms
+RIPPLE_flicker := flicker
 
 clean:
 	rm -rf build

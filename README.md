@@ -14,42 +14,49 @@ PIPDIR is one axis of a direction-of-motion pixel for a focal-plane motion array
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated in ngspice by `signoff run signoff/pipdir.toml` at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Each is the worst over the points that the row names.
+All figures are from the schematic (no block is drawn yet), simulated in ngspice at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Each is the worst over the points that the row names. Two runs made them:
 
-| Row | Limit | Worst result | Corners and points | Status |
-|---|---|---|---|---|
-| function_typical: middle output in the edge direction, 10 ms transit, 1 nA | at least 50 nA | 103.1 nA | tt, both directions | met |
-| function_corners: the same at every corner | at least 50 nA | 99.9 nA | ss_cold, rightward | met |
-| sign_2ms: correct sign at 2 ms transit under 1 MHz supply ripple | at least 50 nA | 99.9 nA | ss_cold, rightward, 100 pA, rising | met (schematic) |
-| sign_50ms: correct sign at 50 ms transit | at least 50 nA | 98.4 nA | ss_cold, rightward, 10 nA, rising | met (schematic) |
-| one_pulse_per_edge: pulses per edge of a bar at 2 ms transit | exactly 1 | 1 | every corner, 100 pA and 10 nA | met (schematic) |
-| flicker_no_pulse: pulses in 20 ms of 10% 120 Hz flicker under ripple | 0 | FLICKER_PULSES | every corner, 100 pA and 10 nA | FLICKER_STATUS |
-| flicker_iout: largest 1 ms mean of \|iout\| in the same run | at most 5 nA | FLICKER_IOUT | FLICKER_IOUT_WHERE | FLICKER_STATUS |
-| output_current: triggered output into 0.6 to 1.2 V | 75 to 125 nA | 99.4 to 108.2 nA | every corner, 0 and 70 C | met |
-| persistence: output above half its held level | 10 to 30 ms | 15.6 to 18.0 ms | every corner, 0 and 70 C | met |
-| mismatch_fires: 20 mismatch samples fire on a 50 ms transit edge | at least 1 pulse | 1 pulse in each of 80 runs | tt, both polarities, 100 pA and 10 nA | met |
-| mismatch_silent: 20 mismatch samples in 20 ms of flicker | 0 pulses | 0 in each of 40 runs | tt, 100 pA and 10 nA | met |
-| power: one pixel with its own bias references at 100 pA | at most 0.7 uW | 0.031 uW | tt | met |
-| photoreceptor_phase_margin | at least 45 degrees | 83.2 degrees | ff_hot, 100 pA | met |
-| differentiator_phase_margin: at the threshold current | at least 45 degrees | 88.1 degrees | ff_hot, 10 nA, falling | met |
-| startup_sign: edge 100 ms after a 1 ms supply ramp at 100 pA | at least 50 nA | 99.9 nA | ss_cold, rightward | met |
-| double_pulse_classic: classic stage without hold-off, fast falling edge | at least 2 pulses | 1 pulse of 1.66 ms | tt, 1 nA | unmet, open |
-| double_pulse_removed: the same edge with the hold-off | exactly 1 | 1 pulse of 0.15 ms, hold-off to 10.7 ms | tt, 1 nA | met |
-| model_persistence, model_speed_range | model against transistors | not built | | open |
+- CI: `.ci/run` on a clean clone on 2026-12-20, which ran `signoff run signoff/pipdir.toml` (verdict SIGNOFF OPEN: every miss is in `signoff/pending`).
+- ripple: `make ripple` of 2026-12-20, for the rows of the two supply-ripple benches, which CI doesn't run because their runs take 27 to 90 minutes each (`benches/ripple.toml`, `doc/failures.rst`). Its runs are listed one by one in `doc/ripple/`. These rows stay open in `signoff/pending` while CI can't run them, and CI runs the sign_2ms deck at its worst point (ripple_sign_check).
+
+| Row | Limit | Worst result | Corners and points | Run | Status |
+|---|---|---|---|---|---|
+| function_typical: middle output in the edge direction, 10 ms transit, 1 nA | at least 50 nA | 103.1 nA | tt, rightward | CI | met |
+| function_corners: the same at every corner | at least 50 nA | 99.9 nA | ss_cold, rightward | CI | met |
+| sign_2ms: correct sign at 2 ms transit under 1 MHz supply ripple | at least 50 nA | RIPPLE_SIGN | RIPPLE_SIGN_WHERE | ripple | RIPPLE_SIGN_STATUS |
+| sign_50ms: correct sign at 50 ms transit | at least 50 nA | 98.4 nA | ss_cold, rightward, 10 nA, rising | CI | met |
+| one_pulse_per_edge: pulses per edge of a bar at 2 ms transit | exactly 1 | 1 | every corner, 100 pA and 10 nA | CI | met |
+| flicker_no_pulse: pulses in 20 ms of 10% 120 Hz flicker under ripple | 0 | RIPPLE_FLICKER | RIPPLE_FLICKER_WHERE | ripple | RIPPLE_FLICKER_STATUS |
+| flicker_iout: largest 1 ms mean of \|iout\| in the same runs | at most 5 nA | RIPPLE_IOUT | RIPPLE_FLICKER_WHERE | ripple | RIPPLE_FLICKER_STATUS |
+| output_current: triggered output into 0.6 to 1.2 V | 75 to 125 nA | 99.4 to 108.2 nA | every corner, 0 and 70 C | CI | met |
+| persistence: output above half its held level | 10 to 30 ms | 15.6 to 18.0 ms | every corner, 0 and 70 C | CI | met |
+| mismatch_fires: 20 mismatch samples fire on a 50 ms transit edge | at least 1 pulse | 1 pulse in each of 80 runs | tt, both polarities, 100 pA and 10 nA | CI | met |
+| mismatch_silent: 20 mismatch samples in 20 ms of flicker | 0 pulses | 0 in each of 40 runs | tt, 100 pA and 10 nA | CI | met |
+| power: one pixel with its own bias references at 100 pA | at most 0.7 uW | 0.031 uW | tt | CI | met |
+| photoreceptor_phase_margin | at least 45 degrees | 83.2 degrees | ff_hot, 100 pA | CI | met |
+| differentiator_phase_margin: at the threshold current | at least 45 degrees | 88.1 degrees | ff_hot, 10 nA, falling | CI | met |
+| startup_sign: edge 100 ms after a 1 ms supply ramp at 100 pA | at least 50 nA | 99.9 nA | ss_cold, rightward | CI | met |
+| double_pulse_classic: classic stage without hold-off, fast falling edge | at least 2 pulses | 1 pulse of 1.66 ms | tt, 1 nA | CI | unmet, open |
+| double_pulse_removed: the same edge with the hold-off | exactly 1 | 1 pulse of 0.15 ms, hold-off to 10.7 ms | tt, 1 nA | CI | met |
+| model_persistence, model_speed_range | model against transistors | not built | | | open |
 
 The project's own rows cover cases of the design review that no row of the specification covers.
 
-| Row | Limit | Worst result | Status |
-|---|---|---|---|
-| pr_swing_top: highest vpr on a rising edge at 10 nA, ss_cold | at most 0.95 V | 0.904 V | met |
-| pr_swing_bottom: lowest vpr on a falling edge at 100 pA, ff_hot | at least 0.18 V | 0.1885 V | met |
-| pr_step_overshoot: photoreceptor step at 26 pA (70 degrees) | at most 1.4% | 0.59% (ff_hot) | met |
-| pulse_latency: pulse after the crossing, 2 ms transit | at most 1 ms | 0.634 ms (ss_cold, 100 pA) | met |
-| latency_spread: B against C at 100 pA, no mismatch | at most 0.3 ms | 0.008 ms | met |
-| startup_quiet: pulses between supply ramp and edge | 0 | 0 | met |
-| startup_unfacilitated: fac below VDD when the edge arrives | at most 100 mV | 0 mV | met |
-| facilitation_open: direction node after a trigger 55 ms into the window | within 200 mV of VDD | 0.011 mV | met |
-| facilitation_closed: direction node after a 1 ms trigger at 85 ms | at most 0.3 V | 0.005 V | met |
+| Row | Limit | Worst result | Run | Status |
+|---|---|---|---|---|
+| ripple_sign_check: sign_2ms at its worst point (ss_cold, rightward, 100 pA, rising) | at least 50 nA | 99.9 nA | CI | met |
+| pulse_latency: pulse after the crossing, 2 ms transit | at most 1 ms | RIPPLE_LATENCY | ripple | RIPPLE_SIGN_STATUS |
+| latency_spread: B against C at 100 pA, no mismatch | at most 0.3 ms | RIPPLE_SPREAD | ripple | RIPPLE_SIGN_STATUS |
+| mismatch_latency_spread: sigma of one core's pulse latency, 2 ms transit, 20 samples | at most 0.0707 ms (3 sigma of two neighbours' difference within 0.3 ms) | 0.064 ms (100 pA, rising) | CI | met |
+| mismatch_pulse_width: each sample's pulse on the same edge | at most 1 ms | 0.168 ms | CI | met |
+| pr_swing_top: highest vpr on a rising edge at 10 nA, ss_cold | at most 0.95 V | 0.904 V | CI | met |
+| pr_swing_bottom: lowest vpr on a falling edge at 100 pA, ff_hot | at least 0.18 V | 0.1885 V | CI | met |
+| pr_step_overshoot: photoreceptor step at 26 pA (70 degrees) | at most 1.4% | 0.59% (ff_hot) | CI | met |
+| startup_quiet: pulses between supply ramp and edge | 0 | 0 | CI | met |
+| startup_unfacilitated: fac below VDD when the edge arrives | at most 100 mV | 0.0002 mV | CI | met |
+| facilitation_open: direction node after a trigger 55 ms into the window | within 200 mV of VDD | 0.011 mV | CI | met |
+| facilitation_open_left: the left neighbour's node in the same window | within 200 mV of VDD | 0.011 mV | CI | met |
+| facilitation_closed: direction node after a 1 ms trigger at 85 ms | at most 0.3 V | 0.005 V | CI | met |
 
 The Verilog-A model, the layout and the planted faults are not built yet, so the model rows, the DRC and LVS checks and the extracted re-simulation of the rows marked "extracted" in the specification are open. `signoff/pending` lists every open item with its reason and best figure.
 
@@ -111,7 +118,24 @@ The project needs ngspice (45), Python 3 with the packages of `requirements.txt`
 
 Every bench is a plain ngspice deck in `benches/`, and its figures are computed by a post script of the same name with the measurement module `pipdir/` from the waveforms that the deck writes. Stimuli follow the specification: a 74% edge ramps over a tenth of the transit time, the photodiode is the kit's 20 um by 20 um device with its own dark current, the supply has a 1 ohm source resistance and, where a row asks for it, a 50 mV 1 MHz square ripple with 2 ns edges, and each output is held at 0.9 V by a sense amplifier with 1 pF of column line.
 
-RUNTIME_TABLE
+### Run time
+
+`.ci/run` prints the run time of each bench from the logs that `signoff` keeps: ngspice's analysis time, which is elapsed time. The CI run above shared the 8 cores with `make ripple` (10 to 22 runs at once), so its times are longer than they would be alone; its wall time was 4117 s.
+
+| Bench | Runs | Minutes (CI run, shared machine) | Share |
+|---|---|---|---|
+| ripple_check | 1 | 58.6 | 45% |
+| sign_50ms | 24 | 21.4 | 17% |
+| mc_edge | 80 | 13.3 | 10% |
+| mc_latency | 80 | 10.5 | 8% |
+| bar | 6 | 9.1 | 7% |
+| startup | 6 | 6.3 | 5% |
+| row_function | 6 | 3.8 | 3% |
+| mc_flicker | 40 | 3.5 | 3% |
+| pr_step, iout, window, double_pulse, diff_loop, persist, pr_swing, power, pr_loop | 80 | 2.9 | 2% |
+| all | 322 | 129.5 | |
+
+The supply-ripple runs dominate. With one run a core, a sign_2ms run takes about 27 minutes (8.3 ms of ripple) and a flicker run 64 to 90 minutes (20 ms of ripple): ngspice lands on the four corners of every 1 us ripple cycle and restarts its step at a tenth of the last one after each, so it takes about 32 timepoints a microsecond for the row's 269 transistors. A whole run with both benches needs about 19 core-hours, against the plan's 270 to 360 CPU minutes, and doesn't end within CI's 120 minutes on 8 cores; so the two benches run in `make ripple` (RIPPLE_TIME), and CI runs one ripple point, which takes most of its time. `doc/failures.rst` notes what was tried to shorten the runs.
 
 ## Documents
 
