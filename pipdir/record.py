@@ -14,6 +14,7 @@ from pathlib import Path
 from pipdir.runtime import TIME
 
 ROW = re.compile(r"^\|(.+)\|\s*$")
+BAR = re.compile(r"(?<!\\)\|")  # a cell's own bar is written \|
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
@@ -22,8 +23,8 @@ def read_table(path):
     lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
     if len(lines) < 3 or not all(ROW.match(line) for line in lines):
         raise ValueError(f"{path}: not a table with a header and at least one row")
-    width = lines[0].count("|")
-    if any(line.count("|") != width for line in lines):
+    width = len(BAR.findall(lines[0]))
+    if any(len(BAR.findall(line)) != width for line in lines):
         raise ValueError(f"{path}: rows of unequal width")
     return lines
 

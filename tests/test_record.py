@@ -5,6 +5,7 @@ from pipdir import record
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Correct sign | min 50 | 99.93 | nA | ss_cold | 99.93 | 105.1 | met |
+| Largest \\|Iout\\| | at most 5 |  | nA |  |  |  | not measured |
 """
 
 

@@ -17,17 +17,17 @@ PIPDIR is one axis of a direction-of-motion pixel for a focal-plane motion array
 All figures are from the schematic (no block is drawn yet), simulated in ngspice at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C). Each is the worst over the points that the row names. Two runs made them:
 
 - CI: `.ci/run` on a clean clone on 2026-12-20, which ran `signoff run signoff/pipdir.toml` (verdict SIGNOFF OPEN: every miss is in `signoff/pending`).
-- ripple: `make ripple` of 2026-12-20, for the rows of the two supply-ripple benches, which CI doesn't run because their runs take 27 to 90 minutes each (`benches/ripple.toml`, `doc/failures.rst`). Its runs are listed one by one in `doc/ripple/`. These rows stay open in `signoff/pending` while CI can't run them, and CI runs the sign_2ms deck at its worst point (ripple_sign_check).
+- ripple: `make -j2 ripple` of 2026-12-20 and the reruns of its unfinished points with `signoff sim benches/ripple.toml` (the same decks), for the rows of the two supply-ripple benches, which CI doesn't run because their runs take 27 to 90 minutes each (`benches/ripple.toml`, `doc/failures.rst`). Every run is listed in `doc/ripple/`: all 24 points of sign_2ms, and flicker at ss_cold only, because its tt and ff_hot runs hit the time-out while the machine was shared and were not run again. These rows stay open in `signoff/pending` while CI can't run them, and CI runs the sign_2ms deck at its worst point (ripple_sign_check).
 
 | Row | Limit | Worst result | Corners and points | Run | Status |
 |---|---|---|---|---|---|
 | function_typical: middle output in the edge direction, 10 ms transit, 1 nA | at least 50 nA | 103.1 nA | tt, rightward | CI | met |
 | function_corners: the same at every corner | at least 50 nA | 99.9 nA | ss_cold, rightward | CI | met |
-| sign_2ms: correct sign at 2 ms transit under 1 MHz supply ripple | at least 50 nA | RIPPLE_SIGN | RIPPLE_SIGN_WHERE | ripple | RIPPLE_SIGN_STATUS |
+| sign_2ms: correct sign at 2 ms transit under 1 MHz supply ripple | at least 50 nA | 99.9 nA | ss_cold, rightward, 100 pA, rising (all 24 points) | ripple | met on the schematic, open (not in CI) |
 | sign_50ms: correct sign at 50 ms transit | at least 50 nA | 98.4 nA | ss_cold, rightward, 10 nA, rising | CI | met |
 | one_pulse_per_edge: pulses per edge of a bar at 2 ms transit | exactly 1 | 1 | every corner, 100 pA and 10 nA | CI | met |
-| flicker_no_pulse: pulses in 20 ms of 10% 120 Hz flicker under ripple | 0 | RIPPLE_FLICKER | RIPPLE_FLICKER_WHERE | ripple | RIPPLE_FLICKER_STATUS |
-| flicker_iout: largest 1 ms mean of \|iout\| in the same runs | at most 5 nA | RIPPLE_IOUT | RIPPLE_FLICKER_WHERE | ripple | RIPPLE_FLICKER_STATUS |
+| flicker_no_pulse: pulses in 20 ms of 10% 120 Hz flicker under ripple | 0 | 0 | ss_cold, 100 pA and 10 nA; tt and ff_hot not recorded (time-out) | ripple | met at ss_cold, open |
+| flicker_iout: largest 1 ms mean of \|iout\| in the same runs | at most 5 nA | 0.0024 nA | ss_cold, 10 nA; tt and ff_hot not recorded (time-out) | ripple | met at ss_cold, open |
 | output_current: triggered output into 0.6 to 1.2 V | 75 to 125 nA | 99.4 to 108.2 nA | every corner, 0 and 70 C | CI | met |
 | persistence: output above half its held level | 10 to 30 ms | 15.6 to 18.0 ms | every corner, 0 and 70 C | CI | met |
 | mismatch_fires: 20 mismatch samples fire on a 50 ms transit edge | at least 1 pulse | 1 pulse in each of 80 runs | tt, both polarities, 100 pA and 10 nA | CI | met |
@@ -45,8 +45,8 @@ The project's own rows cover cases of the design review that no row of the speci
 | Row | Limit | Worst result | Run | Status |
 |---|---|---|---|---|
 | ripple_sign_check: sign_2ms at its worst point (ss_cold, rightward, 100 pA, rising) | at least 50 nA | 99.9 nA | CI | met |
-| pulse_latency: pulse after the crossing, 2 ms transit | at most 1 ms | RIPPLE_LATENCY | ripple | RIPPLE_SIGN_STATUS |
-| latency_spread: B against C at 100 pA, no mismatch | at most 0.3 ms | RIPPLE_SPREAD | ripple | RIPPLE_SIGN_STATUS |
+| pulse_latency: pulse after the crossing, 2 ms transit | at most 1 ms | 0.634 ms (ss_cold, 100 pA, rising) | ripple | met on the schematic, open (not in CI) |
+| latency_spread: B against C at 100 pA, no mismatch | at most 0.3 ms | 0.012 ms (tt, leftward, 10 nA, rising) | ripple | met on the schematic, open (not in CI) |
 | mismatch_latency_spread: sigma of one core's pulse latency, 2 ms transit, 20 samples | at most 0.0707 ms (3 sigma of two neighbours' difference within 0.3 ms) | 0.064 ms (100 pA, rising) | CI | met |
 | mismatch_pulse_width: each sample's pulse on the same edge | at most 1 ms | 0.168 ms | CI | met |
 | pr_swing_top: highest vpr on a rising edge at 10 nA, ss_cold | at most 0.95 V | 0.904 V | CI | met |
@@ -135,7 +135,7 @@ Every bench is a plain ngspice deck in `benches/`, and its figures are computed 
 | pr_step, iout, window, double_pulse, diff_loop, persist, pr_swing, power, pr_loop | 80 | 2.9 | 2% |
 | all | 322 | 129.5 | |
 
-The supply-ripple runs dominate. With one run a core, a sign_2ms run takes about 27 minutes (8.3 ms of ripple) and a flicker run 64 to 90 minutes (20 ms of ripple): ngspice lands on the four corners of every 1 us ripple cycle and restarts its step at a tenth of the last one after each, so it takes about 32 timepoints a microsecond for the row's 269 transistors. A whole run with both benches needs about 19 core-hours, against the plan's 270 to 360 CPU minutes, and doesn't end within CI's 120 minutes on 8 cores; so the two benches run in `make ripple` (RIPPLE_TIME), and CI runs one ripple point, which takes most of its time. `doc/failures.rst` notes what was tried to shorten the runs.
+The supply-ripple runs dominate. With one run a core, a sign_2ms run takes about 27 minutes (8.3 ms of ripple) and a flicker run 64 to 90 minutes (20 ms of ripple): ngspice lands on the four corners of every 1 us ripple cycle and restarts its step at a tenth of the last one after each, so it takes about 32 timepoints a microsecond for the row's 269 transistors. A whole run with both benches needs about 19 core-hours, against the plan's 270 to 360 CPU minutes, and doesn't end within CI's 120 minutes on 8 cores; so the two benches run in `make ripple` (`doc/ripple/` lists every run of 2026-12-20 with its minutes; those ran with 9 to 22 runs on the 8 cores, so they are longer than with one run a core), and CI runs one ripple point, which takes most of its time. `doc/failures.rst` notes what was tried to shorten the runs.
 
 ## Documents
 
