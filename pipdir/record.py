@@ -30,18 +30,21 @@ def read_table(path):
 
 
 def read_run(folder):
-    """(figures, minutes) of one run folder: the figures that the deck (run.log) and its post script (post.log)
-    printed, and ngspice's analysis time. figures is {} and minutes None for a run that did not end."""
+    """(figures, minutes, last line) of one run folder: the figures that the deck (run.log) and its post script
+    (post.log) printed, ngspice's analysis time and run.log's last line. figures is {} and minutes None for a run
+    that did not end."""
     figures = {}
-    for log in (folder / "run.log", folder / "post.log"):
-        text = log.read_text(errors="replace") if log.is_file() else ""
+    texts = {log: log.read_text(errors="replace") if log.is_file() else "" for log in (folder / "run.log", folder / "post.log")}
+    for log, text in texts.items():
         for name, value in FIGURE.findall(text):
             try:
                 figures.setdefault(name, []).append(float(value))
             except ValueError:
                 raise ValueError(f"{log}: the figure {name} is '{value}', not a number") from None
-    times = TIME.findall((folder / "run.log").read_text(errors="replace"))
-    return figures, sum(map(float, times)) / 60 if times else None
+    text = texts[folder / "run.log"]
+    times = TIME.findall(text)
+    last = next((line.strip() for line in reversed(text.splitlines()) if line.strip()), "")
+    return figures, sum(map(float, times)) / 60 if times else None, last
 
 
 def runs(folder, bench):
@@ -51,9 +54,7 @@ def runs(folder, bench):
         raise ValueError(f"{folder}: no run logs of {bench}")
     found = []
     for log in logs:
-        figures, minutes = read_run(log.parent)
-        last = next((line.strip() for line in reversed(log.read_text(errors="replace").splitlines()) if line.strip()), "")
-        found.append((log.parent.name, figures, minutes, last))
+        found.append((log.parent.name, *read_run(log.parent)))
     return found
 
 
