@@ -120,7 +120,7 @@ Every bench is a plain ngspice deck in `benches/`, and its figures are computed 
 
 ### Run time
 
-`.ci/run` prints the run time of each bench from the logs that `signoff` keeps: ngspice's analysis time, which is elapsed time. The CI run above shared the 8 cores with `make ripple` (10 to 22 runs at once), so its times are longer than they would be alone; its wall time was 4117 s.
+`.ci/run` prints the run time of each bench from the logs that `signoff` keeps: ngspice's analysis time, which is elapsed time. The CI run above shared the 8 cores with `make ripple` (10 to 22 runs at once), so its times are longer than they would be alone; its wall time was 4117 s. A second CI run on the same configuration, alone on the machine, took 1522 s of wall time, and its runs added up to 42.0 minutes, 22.3 of them ripple_check.
 
 | Bench | Runs | Minutes (CI run, shared machine) | Share |
 |---|---|---|---|
