@@ -22,7 +22,7 @@ demo:
 	$(PYTHON) -m pipdir.demo build/signoff/pipdir.sim.row_function/spec/row_function doc/row_function.png
 
 # The supply-ripple benches, too long for CI (benches/ripple.toml says why). `make -j2 ripple` runs both side by side
-# and writes each bench's table of rows and run times to doc/ripple/.
+# and writes each run's figures and run time, with signoff's table of rows, to doc/ripple/.
 ripple: ripple-sign ripple-flicker
 
 ripple-sign ripple-flicker: ripple-%:
