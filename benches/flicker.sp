@@ -1,5 +1,8 @@
-Flicker: 20 ms of 10% 120 Hz flicker under supply ripple
-.param direction=1 polarity=0 ibg=1n vout=0.9
-.param transit=1m first=1m bar=1e3 flicker=0.1 ripple=10u rise=0 length=20.2m
-.include include/row_bench.spice
+Flicker: one core in 20 ms of 10% 120 Hz flicker under supply ripple
+* The three cores of a row see the same light, so one core stands for each. Its neighbour inputs are held at VDD,
+* where a quiet neighbour holds them.
+.param polarity=0 ibg=1n vout=0.9
+.param cross=1 ramp=1m flicker=0.1 ripple=10u length=20.2m tmax=20u tprint=10u
+.include include/pixel_bench.spice
+.include include/pixel_pulses.spice
 .end

@@ -81,37 +81,6 @@ def test_bar_sees_a_missed_edge(tmp_path):
     assert run_post("bar", folder)[1]["pulses"] == [1, 0, 1, 0, 1, 0]
 
 
-# FLICKER
-@pytest.mark.parametrize("larger, smaller", [("a", "b"), ("b", "a")])
-def test_flicker_gives_the_largest_millisecond_mean_of_any_output(tmp_path, larger, smaller):
-    # A 1 MHz ripple of 40 nA that the 10 us samples alias to a steady 12 nA
-    omega = 2 * np.pi * 1e6
-
-    def rippled(level):
-        return lambda time: level + 40e-9 * np.sin(omega * time + 0.3)
-
-    def charge(level):
-        return lambda time: level * time + 40e-9 / omega * (np.cos(0.3) - np.cos(omega * time + 0.3))
-
-    levels = {larger: -3e-9, smaller: 1e-9}
-    folder = write_row(tmp_path / "run", stop=21e-3, iout_a=rippled(levels["a"]), iout_b=rippled(levels["b"]),
-                       charges={pixel: charge(level) for pixel, level in levels.items()})
-    code, figures, _ = run_post("flicker", folder)
-    assert code == 0
-    assert figures["iout_na"] == [pytest.approx(3, rel=0.05)]
-    assert figures["pulses"] == [0]
-
-
-def test_flicker_counts_pulses_of_every_pixel(tmp_path):
-    folder = write_row(tmp_path / "run", stop=21e-3, pulses={"a": [(3e-3, 3.1e-3)], "c": [(9e-3, 9.1e-3), (15e-3, 15.1e-3)]})
-    assert run_post("flicker", folder)[1]["pulses"] == [3]
-
-
-def test_flicker_fails_on_a_short_run(tmp_path):
-    folder = write_row(tmp_path / "run", stop=15e-3)
-    assert run_post("flicker", folder)[0] == 1
-
-
 # START-UP
 def test_startup_reports_early_pulses_and_facilitation_at_the_edge(tmp_path):
     edges = (101e-3, 111e-3, 121e-3)

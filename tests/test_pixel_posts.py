@@ -31,6 +31,56 @@ def test_pixel_pulses_fails_without_the_differentiator(tmp_path):
     assert code == 1 and not figures and "vdif" in error
 
 
+# FLICKER
+def flicker_run(folder, pulses=(), level=0.0, stop=20.2e-3):
+    # A 1 MHz ripple of 40 nA on top of the level, which the 10 us samples alias to a steady offset
+    omega = 2 * np.pi * 1e6
+    time = np.arange(0, stop + 5e-6, 10e-6)
+    charge = level * time + 40e-9 / omega * (np.cos(0.3) - np.cos(omega * time + 0.3))
+    columns = {"time": time, "v(xpixel.pulse)": logic(time, pulses), "v(xpixel.vdif)": 0.3 + 0 * time,
+               "v(xpixel.vpr)": 0.7 + 0 * time, "charge": charge}
+    return write_table(folder, columns, {"supply": VDD, "edge": 1})
+
+
+@pytest.mark.parametrize("level", [-3e-9, 3e-9])
+def test_flicker_gives_the_largest_millisecond_mean_of_the_output(tmp_path, level):
+    code, figures, _ = run_post("flicker", flicker_run(tmp_path / "run", level=level))
+    assert code == 0
+    assert figures["iout_na"] == [pytest.approx(3, rel=0.01)]
+    assert figures["pulses"] == [0]
+
+
+def test_flicker_takes_the_worst_millisecond_in_either_order(tmp_path):
+    for first, second, name in [(1e-9, 4e-9, "rising"), (4e-9, 1e-9, "falling")]:
+        folder = flicker_run(tmp_path / name)
+        table = (folder / "tran.txt").read_text().split("\n")
+        header, rows = table[0].split(), [line.split() for line in table[1:] if line]
+        time = np.array([float(row[0]) for row in rows])
+        charge = np.where(time < 10e-3, first * time, first * 10e-3 + second * (time - 10e-3))
+        columns = {name: np.array([float(row[index]) for row in rows]) for index, name in enumerate(header)}
+        columns["charge"] = charge
+        write_table(folder, columns, {"supply": VDD, "edge": 1})
+        assert run_post("flicker", folder)[1]["iout_na"] == [pytest.approx(4, rel=1e-3)]
+
+
+def test_flicker_counts_every_pulse_within_20_ms(tmp_path):
+    folder = flicker_run(tmp_path / "run", pulses=[(3e-3, 3.1e-3), (9e-3, 9.1e-3), (20.1e-3, 20.15e-3)])
+    assert run_post("flicker", folder)[1]["pulses"] == [2]
+
+
+def test_flicker_fails_on_a_short_run(tmp_path):
+    code, figures, error = run_post("flicker", flicker_run(tmp_path / "run", stop=15e-3))
+    assert code == 1 and not figures and "outside the run" in error
+
+
+def test_flicker_fails_without_the_output_charge(tmp_path):
+    folder = flicker_run(tmp_path / "run")
+    time = np.arange(0, 20.2e-3, 10e-6)
+    write_table(folder, {"time": time, "v(xpixel.pulse)": 0 * time}, {"supply": VDD, "edge": 1})
+    code, figures, error = run_post("flicker", folder)
+    assert code == 1 and not figures and "charge" in error
+
+
 # MISMATCH LATENCY
 def latency_run(folder, pulses, edge=5e-3):
     time = np.arange(0, 8e-3, 5e-6)
