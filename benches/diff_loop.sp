@@ -10,11 +10,11 @@ Differentiator loop gain at the threshold current, broken at the follower gate
 
 * CIRCUIT
 xsupply vdd 0 supply start=1 volts={vdd}
-xcurrents vdd 0 pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out bias_currents
-xbias vdd 0 pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out bias
+xcurrents vdd 0 pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out bias_currents
+xbias vdd 0 pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out bias
 xlight pd 0 light ibg={ibg} polarity=0
 xpr vdd 0 pd vpr vfb vfb pb_pr nb_cas photoreceptor
-xdiff vdd 0 vpr vdif vo vg nb_diff differentiator
+xdiff vdd 0 vpr vdif vo vg pb_diff nb_diff nb_rect differentiator
 * The threshold amplifier and inverters load vdif. At the threshold current the whole stage would sit at its trip
 * point, where the hold-off latch leaves the operating point without a unique solution.
 xthr vdd 0 vdif hit hit_n pb_thr threshold_core

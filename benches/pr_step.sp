@@ -10,12 +10,12 @@ Photoreceptor step response at 26 pA, a 5% photocurrent step up and back with 10
 
 * CIRCUIT
 xsupply vdd 0 supply volts={vdd}
-xcurrents vdd 0 pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out bias_currents
-xbias vdd 0 pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out bias
+xcurrents vdd 0 pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out bias_currents
+xbias vdd 0 pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out bias
 xlight pd 0 light ibg={ibg} polarity=0
 istep pd 0 pwl(0 0 {up} 0 {up + edge} {ibg * step} {down} {ibg * step} {down + edge} 0)
 xpr vdd 0 pd vpr vfb vfb pb_pr nb_cas photoreceptor
-xdiff vdd 0 vpr vdif vo vo nb_diff differentiator
+xdiff vdd 0 vpr vdif vo vo pb_diff nb_diff nb_rect differentiator
 cvpr vpr 0 5f $ estimated wire load
 cvdif vdif 0 10f $ estimated wire load, runs to the threshold stage
 

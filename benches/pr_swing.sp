@@ -8,11 +8,11 @@ Photoreceptor swing on a 74% edge with a 0.2 ms ramp
 
 * CIRCUIT
 xsupply vdd 0 supply volts={vdd}
-xcurrents vdd 0 pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out bias_currents
-xbias vdd 0 pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out bias
+xcurrents vdd 0 pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out bias_currents
+xbias vdd 0 pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out bias
 xlight pd 0 light ibg={ibg} polarity={polarity} cross={cross} ramp={ramp}
 xpr vdd 0 pd vpr vfb vfb pb_pr nb_cas photoreceptor
-xdiff vdd 0 vpr vdif vo vo nb_diff differentiator
+xdiff vdd 0 vpr vdif vo vo pb_diff nb_diff nb_rect differentiator
 cvpr vpr 0 5f $ estimated wire load
 cvdif vdif 0 10f $ estimated wire load, runs to the threshold stage
 

@@ -3,8 +3,8 @@ Facilitation window of the FTC: triggers 55 and 85 ms after the facilitating pul
 .include include/bias_currents.spice
 
 xsupply vdd 0 supply volts={vdd}
-xcurrents vdd 0 pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out bias_currents
-xbias vdd 0 pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out bias
+xcurrents vdd 0 pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out bias_currents
+xbias vdd 0 pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out bias
 
 * PULSES
 * Every FTC fires at 5 ms as the threshold latch would, then sees one trigger from its right neighbour.

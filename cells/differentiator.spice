@@ -1,13 +1,9 @@
 * Bipolar nonlinear differentiator
 
-.subckt differentiator vdd vss vpr vdif vo vg nb_diff
-
-* TAIL BIAS
-xtailref ptail nb_diff vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half the nb_diff reference, 0.5 nA
-xtaildiode ptail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same size as the tail, 1:1
+.subckt differentiator vdd vss vpr vdif vo vg pb_diff nb_diff nb_rect
 
 * OTA
-xtail tail ptail vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 0.5 nA into xslew, about 1.7 V/ms
+xtail tail pb_diff vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ one unit of the pb_diff reference, 0.5 nA into xslew, about 1.7 V/ms
 xinp mirror vpr tail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ wide pair keeps the tail saturated up to vpr = 0.9 V at ss_cold
 xinn vo vc tail vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ matches xinp, its offset only shifts vc
 xload mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ long enough for a gain near 100
@@ -22,22 +18,16 @@ xsink vc nb_diff vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58
 
 * DIFFERENTIATING CAPACITOR
 * The capacitor current is read at the top plate (vb), which sits on the rectifier outside the loop.
+* nb_rect holds xfall's gate two gate-source drops above vss, so xrise and xfall share a standing current of about
+* 5 pA. A smaller one widens the swing of vb before either side reaches the threshold current, and so the latency.
 xcap vb vc sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.97 pF, a 20 pA threshold at 21 V/s on vpr
 cvb vb vss 10f $ estimated wire load
 
 * RECTIFIER
 xrise vb vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ takes the rising-edge current, small gates keep the parasitic on vb low
 xfold vsum vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ folds the rising-edge current into the falling-edge path, 1:1
-xfall vsum vfall vb vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ common gate, supplies the falling-edge current
+xfall vsum nb_rect vb vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ common gate, supplies the falling-edge current
 xsum vsum vsum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ carries both signs, small gates keep this node fast at the threshold current
-
-* RECTIFIER BIAS
-* xfall's gate sits two gate-source drops above vss, so xrise and xfall share a standing current of about 5 pA.
-* A smaller one widens the swing of vb before either side reaches the threshold current, and so the latency.
-xfeed vfall ptail feed vdd sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ two long devices in series give 34 pA
-xfeedtop feed ptail vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ second half of the long feed
-xfallrep vfall vfall vrep vss sky130_fd_pr__nfet_01v8 w=6 l=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ six times xfall, sets the standing current
-xriserep vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ six times xrise
 
 * OUTPUT
 xcopy vdif vsum vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1:1 copy of the absolute current

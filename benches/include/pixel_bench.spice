@@ -8,9 +8,9 @@
 .include ../../cells/pixel.spice
 
 xsupply vdd 0 supply start={ripple} volts={vdd}
-xcurrents vdd 0 pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out bias_currents
-xbias vdd 0 pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out bias
-xpixel vdd 0 pd fac trig vdd vdd iout pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out pixel
+xcurrents vdd 0 pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out bias_currents
+xbias vdd 0 pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out bias
+xpixel vdd 0 pd fac trig vdd vdd iout pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out pixel
 xlight pd 0 light ibg={ibg} polarity={polarity} cross={cross} ramp={ramp} flicker={flicker}
 xsense iout 0 sense vout={vout}
 

@@ -15,8 +15,8 @@
 .param cross_c={direction > 0 ? first + 2*transit : first}
 
 xsupply vdd 0 supply start={ripple} volts={vdd} rise={rise}
-xcurrents vdd 0 pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out bias_currents start={rise > 0 ? 0 : 1} rise={max(rise, 1u)}
-xrow vdd 0 pd_a pd_b pd_c iout_a iout_b iout_c pb_pr pb_thr pb_fac nb_cas nb_diff nb_hold nb_leak nb_out row
+xcurrents vdd 0 pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out bias_currents start={rise > 0 ? 0 : 1} rise={max(rise, 1u)}
+xrow vdd 0 pd_a pd_b pd_c iout_a iout_b iout_c pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out row
 
 xlight_a pd_a 0 light ibg={ibg} polarity={polarity} cross={cross_a} back={cross_a + bar} ramp={ramp} flicker={flicker}
 xlight_b pd_b 0 light ibg={ibg} polarity={polarity} cross={cross_b} back={cross_b + bar} ramp={ramp} flicker={flicker}
@@ -31,7 +31,7 @@ xsense_c iout_c 0 sense vout={vout}
 .param settle={(direction > 0 ? cross_c : cross_b) + ramp/2}
 .csparam window_start={settle + 1m}
 .csparam window_stop={settle + 5m}
-.csparam stop={max(length, bar < 1 ? max(cross_a, cross_c) + bar + 15m : settle + 5.2m)}
+.csparam stop={max(length, bar < 1 ? max(cross_a, cross_c) + bar + 15m : settle + 5.01m)}
 .csparam step={min(transit/500, 10u)}
 .csparam most={min(transit/50, 50u)}
 .csparam edge_a={cross_a}
