@@ -3,7 +3,7 @@
 * AMPLIFIER AND INVERTERS
 * The classic stage on its own, which the product wraps with the hold-off.
 .subckt threshold_core vdd vss vdif hit hit_n pb_thr
-xsource amp pb_thr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ one unit of the pb_thr reference, 26 pA threshold, 40 um2 for matching
+xsource amp pb_thr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ one unit of the pb_thr reference, 17 pA threshold, 40 um2 for matching
 xmirror amp vdif vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 1:1 with xdif of the differentiator
 xinp1 hit amp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ small gates, so amp slews fast just above the threshold
 xinn1 hit amp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ as xinp1, long enough to keep the crowbar current near 1 uA
@@ -26,12 +26,12 @@ xleak hold nb_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps
 
 * TIMER
 * free is the armed state and the pulse timer at once. A full hold node drains it through a 0.3 nA limit, which
-* sets the pulse width, and the 26 pA load brings it back up once the hold node has leaked below the trip point.
+* sets the pulse width, and the 34 pA load brings it back up once the hold node has leaked below the trip point.
 * The drain must stay limited: a strong one empties free within one 40 us step, before the hold node is full.
 xfree free vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 45 fF, about 0.18 ms from VDD to the lower trip point
 xsense free hold limit vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ hold-off trip point near 0.4 V
 xlimit limit nb_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=10 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ ten hold-leak units, 0.3 nA
-xload free pb_thr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ one threshold unit, 26 pA
+xload free pb_thr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two threshold units, 34 pA
 
 * SCHMITT TRIGGER
 * About 0.45 V of hysteresis, far above the 50 mV ripple, so the slow ramps of free cross it once.

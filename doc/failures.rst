@@ -83,6 +83,33 @@ Latch-based hold-off
    order that first gave a spurious pulse was fixed by moving the trip points
    apart (pulse gate near 0.5 V, free_b between 0.85 and 1.4 V).
 
+Threshold too high for slow rising edges
+   With the leaner one-shot the mismatch draws fell on other devices, and 3
+   of the 80 mc_edge runs gave no pulse (rising edge at 50 ms transit,
+   sample 11 at 100 pA and 10 nA, sample 19 at 100 pA). The rising edge's
+   peak reached the 26 pA threshold with only about 9 mV to spare on vdif
+   (1.3 times in current) at the median, while the flicker peak stayed
+   36 mV below it (2.8 times). The differentiator loop bench shows why: at
+   the 220 per second log slope the rising capacitor current is only 7 to
+   13 pA, against 16 to 20 pA falling. The threshold reference went from
+   260 pA to 170 pA (17 pA a pixel), which puts the trip point near the
+   middle of the 45 mV between the two medians. The one-shot's release load
+   became two threshold units, so the hold-off keeps its length.
+
+Feedback on the timer node
+   The first lean one-shot drained its timer node (free) through a 0.3 nA
+   limit and a bypass that free's own inverter switched on, to end the pulse
+   on a fast edge. At the 40 us steps of the row benches the bypass and the
+   inverter acted as a latch that flipped within the first step, so free was
+   empty before the hold node was full (0.58 V), the set switch opened and no
+   pulse came (bar at tt: pixel A silent at 100 pA, C silent at 10 nA).
+   Limiting the bypass to 0.3 nA stopped the flip, but the pulse gate then
+   crossed its trip point on free at 3 to 6 mV/us under the 50 mV ripple and
+   gave two extra pulses of about 0.3 us at the end of the pulse. The drain
+   now stays limited, with no feedback on free, and a Schmitt trigger with
+   about 0.45 V of hysteresis reads it: one clean pulse of 0.20 ms under
+   ripple at tt.
+
 Loop bench at the threshold current
    With the whole threshold stage on vdif, the operating point at the
    threshold current had no unique solution, because the stage sat at its trip
