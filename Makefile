@@ -21,5 +21,20 @@ demo:
 	signoff sim signoff/pipdir.toml row_function --corner tt -j 2
 	$(PYTHON) -m pipdir.demo build/signoff/pipdir.sim.row_function/spec/row_function doc/row_function.png
 
+# Each block's shortest bench at the crossed corners of benches/crossed.toml, outside CI. A run that fails stays
+# in the record, so make goes on past it. pr_swing and mc_latency take both polarities and backgrounds, and
+# mc_latency runs without mismatch.
+CROSSED_CORNERS := ss_cold_vdd_high,ff_hot_vdd_low,ss_cold_rc_low,ff_hot_rc_high
+CROSSED_BENCHES := pr_loop pr_swing pr_step diff_loop mc_latency window persist iout power row_function
+CROSSED_pr_swing := --at polarity=1,-1 --at ibg=100p,10n
+CROSSED_mc_latency := --samples 0 --at polarity=1,-1 --at ibg=100p,10n
+.PHONY: crossed $(CROSSED_BENCHES:%=crossed-%)
+
+crossed: $(CROSSED_BENCHES:%=crossed-%)
+	$(PYTHON) -m pipdir.crossed doc/crossed_corners.md benches/crossed.toml build/signoff/crossed $(CROSSED_BENCHES)
+
+$(CROSSED_BENCHES:%=crossed-%): crossed-%:
+	-signoff sim benches/crossed.toml $* --corner $(CROSSED_CORNERS) $(CROSSED_$*) -j $(JOBS) --out build/signoff/crossed/$*
+
 clean:
 	rm -rf build

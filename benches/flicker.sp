@@ -2,7 +2,7 @@ Flicker: one core in 20 ms of 10% 120 Hz flicker under supply ripple
 * The three cores of a row see the same light, so one core stands for each. Its neighbour inputs are held at VDD,
 * where a quiet neighbour holds them.
 .param polarity=0 ibg=1n vout=0.9
-.param cross=1 ramp=1m flicker=0.1 ripple=10u length=20.2m tmax=20u tprint=10u
+.param cross=1 ramp=1m flicker=0.1 ripple=10u read=1e3 length=20.2m tmax=20u tprint=10u
 .include include/pixel_bench.spice
 .include include/pixel_pulses.spice
 .end

@@ -1,6 +1,8 @@
 Mismatch: one core fires on a 74% edge at 50 ms transit
+* The threshold current is read at a strong edge at 30 ms, so that a sample which the 74% edge fails to trip
+* still prints its margin. Pulses and the peak rectified current are taken before that edge.
 .param polarity=1 ibg=1n vout=0.9
-.param cross=10m ramp=5m flicker=0 ripple=1e3 length=40m tmax=20u tprint=10u
+.param cross=10m ramp=5m flicker=0 ripple=1e3 read=30m length=40m tmax=20u tprint=10u
 .include include/pixel_bench.spice
 .include include/pixel_pulses.spice
 .end

@@ -1,6 +1,6 @@
 Mean power of one core with its own bias references at 100 pA steady light
 .param polarity=0 ibg=100p vout=0.9
-.param cross=1 ramp=1m flicker=0 ripple=1e3
+.param cross=1 ramp=1m flicker=0 ripple=1e3 read=1e3
 .include include/pixel_bench.spice
 
 .csparam window_start=5m

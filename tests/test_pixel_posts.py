@@ -14,21 +14,86 @@ def test_power_is_the_mean_over_the_window(tmp_path):
     assert figures["mean_uw"] == [pytest.approx((0.2 * 5 + 0.5 * 10) / 15, rel=1e-3)]
 
 
-def test_pixel_pulses_counts_and_gives_the_peak(tmp_path):
-    time = np.linspace(0, 40e-3, 4001)
-    columns = {"time": time, "v(xpixel.pulse)": logic(time, [(12e-3, 12.4e-3)]),
-               "v(xpixel.vdif)": 0.3 + 0.2 * np.exp(-((time - 12e-3) / 1e-3) ** 2), "v(xpixel.vpr)": 0.7 + 0 * time}
-    code, figures, _ = run_post("pixel_pulses", write_table(tmp_path / "run", columns, {"supply": VDD}))
+# MISMATCH EDGE AND FLICKER
+def bump(time, at, height, width=1e-3):
+    return height * np.exp(-((time - at) / width) ** 2)
+
+
+def margin_run(folder, bumps=((10e-3, 40e-12),), dips=((12e-3, 0.2),), pulses=((10e-3, 10.2e-3),), tripped=True, read=30e-3):
+    """A 12 pA standing rectified current with bumps before the read edge at 30 ms and a 150 pA one after it.
+
+    The threshold source carries 14 pA at rest, 28 pA while the amplifier falls and 20 pA where it is lowest.
+    """
+    time = np.arange(0, 40e-3, 10e-6)
+    rectified = 12e-12 + bump(time, 31e-3, 150e-12, 0.2e-3) + sum(bump(time, at, height) for at, height in bumps)
+    vpr = 0.6 - sum(bump(time, at, depth) for at, depth in dips) - bump(time, 33e-3, 0.5)
+    amp = np.full_like(time, VDD)
+    source = np.full_like(time, 14e-12)
+    if tripped:
+        falling, lowest = (time >= 30.5e-3) & (time < 31e-3), (time >= 31e-3) & (time < 32e-3)
+        amp[falling], source[falling] = 0.5, 28e-12
+        amp[lowest], source[lowest] = 0.01 + 1e-3 * np.abs(time[lowest] - 31.5e-3), 20e-12
+    columns = {"time": time, "v(xpixel.pulse)": logic(time, list(pulses) + [(31e-3, 31.15e-3)]),
+               "v(xpixel.vdif)": 0.3 + rectified * 1e10, "v(xpixel.vpr)": vpr, "charge": 0 * time,
+               "v(xpixel.xthr.xcore.amp)": amp, "rectified": rectified, "source": source}
+    return write_table(folder, columns, {"supply": VDD, "edge": 10e-3, "read": read})
+
+
+def test_mc_edge_margin_is_the_peak_over_the_threshold(tmp_path):
+    code, figures, _ = run_post("mc_edge", margin_run(tmp_path / "run"))
     assert code == 0
+    # (12 + 40) pA over the 20 pA read where the amplifier is lowest; the read edge's pulse is not counted
+    assert figures["edge_margin"] == [pytest.approx(2.6, rel=1e-3)]
     assert figures["pulses"] == [1]
-    assert figures["vdif_peak_mv"] == [pytest.approx(500, rel=1e-3)]
+    assert figures["vpr_min_v"] == [pytest.approx(0.4, abs=1e-3)]
+    assert figures["vdif_peak_mv"] == [pytest.approx(820, rel=1e-3)]
 
 
-def test_pixel_pulses_fails_without_the_differentiator(tmp_path):
-    time = np.linspace(0, 40e-3, 401)
-    columns = {"time": time, "v(xpixel.pulse)": 0 * time}
-    code, figures, error = run_post("pixel_pulses", write_table(tmp_path / "run", columns, {"supply": VDD}))
-    assert code == 1 and not figures and "vdif" in error
+def test_mc_flicker_margin_is_the_threshold_over_the_peak(tmp_path):
+    code, figures, _ = run_post("mc_flicker", margin_run(tmp_path / "run", bumps=((5e-3, 3e-12),), pulses=()))
+    assert code == 0
+    assert figures["flicker_margin"] == [pytest.approx(20 / 15, rel=1e-3)]
+    assert figures["pulses"] == [0]
+
+
+@pytest.mark.parametrize("first, second", [(40e-12, 20e-12), (20e-12, 40e-12)])
+def test_margins_take_the_highest_peak_in_either_order(tmp_path, first, second):
+    folder = margin_run(tmp_path / "run", bumps=((8e-3, first), (20e-3, second)))
+    assert run_post("mc_edge", folder)[1]["edge_margin"] == [pytest.approx(2.6, rel=1e-3)]
+    assert run_post("mc_flicker", folder)[1]["flicker_margin"] == [pytest.approx(20 / 52, rel=1e-3)]
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
+def test_vpr_min_takes_the_lowest_dip_in_either_order_before_the_read(tmp_path, first, second):
+    folder = margin_run(tmp_path / "run", dips=((8e-3, first), (20e-3, second)))
+    assert run_post("mc_flicker", folder)[1]["vpr_min_v"] == [pytest.approx(0.3, abs=1e-3)]
+
+
+def test_margins_fail_where_the_read_edge_does_not_trip(tmp_path):
+    code, figures, error = run_post("mc_edge", margin_run(tmp_path / "run", tripped=False))
+    assert code == 1 and not figures and "never trips" in error
+
+
+def test_margins_fail_with_the_read_edge_past_the_run(tmp_path):
+    code, figures, error = run_post("mc_flicker", margin_run(tmp_path / "run", read=45e-3))
+    assert code == 1 and not figures and "outside the run" in error
+
+
+@pytest.mark.parametrize("missing", ["source", "rectified", "v(xpixel.xthr.xcore.amp)"])
+def test_margins_fail_without_a_current_or_the_amplifier(tmp_path, missing):
+    folder = margin_run(tmp_path / "run")
+    lines = (folder / "tran.txt").read_text().split("\n")
+    drop = lines[0].split().index(missing)
+    (folder / "tran.txt").write_text("\n".join(" ".join(word for index, word in enumerate(line.split()) if index != drop) for line in lines))
+    code, figures, error = run_post("mc_edge", folder)
+    assert code == 1 and not figures and missing in error
+
+
+def test_margins_fail_without_the_read_time(tmp_path):
+    folder = margin_run(tmp_path / "run")
+    (folder / "meta.txt").write_text(f"supply {VDD}\nedge 0.01\n")
+    code, figures, error = run_post("mc_flicker", folder)
+    assert code == 1 and not figures and "read" in error
 
 
 # FLICKER
