@@ -127,3 +127,92 @@ changed, and the row or run that now covers it. A row name is a row of
        sample's latency and pulse width.
      - ``mismatch_latency_spread`` and ``mismatch_pulse_width`` (bench
        ``mc_latency``)
+
+Review of the first row
+=======================
+
+The landed row was then read as a design review reads it: every cell, the row
+and supply-ripple benches, the CI log of a clean clone and the row's waveforms
+at tt, with short ngspice runs to time the ripple. The plan's changes that
+followed (flicker on one core, the classic detector as a bench reference, the
+drawn core's configurations) were read once more by one reader who worked
+cases by hand. No requirement or locked limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 13
+     - The three supply-ripple rows ran outside CI. A ripple cycle costs about
+       30 timepoints and each timepoint costs the whole circuit's device
+       evaluation, so the two benches on the row needed about 19 core-hours,
+       and SIGNOFF PASS was out of reach.
+     - high
+     - Flicker runs on one core with its bias block, the threshold stage's
+       one-shot is rebuilt with 26 instead of 36 MOSFETs, and the
+       differentiator's tail mirror and rectifier replica move into the
+       shared bias block. The whole run is budgeted as a makespan from a
+       measured wave of eight ss_cold runs.
+     - ``sign_2ms``, ``flicker_no_pulse`` and ``flicker_iout`` in CI, and the
+       README's run-time table
+   * - 14
+     - double_pulse_classic counted PIPDIR's own front end, which merges the
+       classic detector's two pulses into one of 1.66 ms, so the row could
+       not be met. With the hold-off taken out, or its leak made three times
+       stronger, double_pulse_removed still counted 1, so no row needed the
+       hold-off.
+     - high
+     - The classic photoreceptor and differentiator are built as a bench
+       reference and feed PIPDIR's own threshold stage with and without the
+       hold-off. A project row holds the hold-off's end after the end of the
+       classic second pulse, and PIPDIR's merged width is printed.
+     - ``double_pulse_classic``, ``double_pulse_removed``,
+       ``holdoff_outlasts_classic`` (bench ``double_pulse``)
+   * - 15
+     - abstol was ngspice's default of 1 pA, as large as the 12.5 pA
+       facilitation leak, and device bypass at that tolerance had already
+       changed a result.
+     - medium
+     - abstol is 1e-15 for every bench. Over 200 ripple cycles of the row it
+       took 16.1 s against 16.2 s at 1 pA, and every bench was run again.
+     - every row
+   * - 16
+     - pr_swing_bottom had 8.5 mV of margin at ff_hot, and no run looked at
+       vpr's lowest level in mismatch or at the crossed corners.
+     - medium
+     - The mismatch benches and the crossed-corner runs print vpr's lowest
+       level. It stays above 0.18 V in every run (doc/crossed_corners.md).
+     - ``pr_swing_bottom``, ``mc_edge`` and ``mc_flicker`` (vpr_min_v),
+       ``make crossed``
+   * - 17
+     - XSPICE's square source has no delay and rests at its low level, so as
+       a plain swap it put ripple on every bench or left VDD 25 mV low. Gated
+       by a multiplier it still forced a timepoint at every edge, and started
+       through its control input it ran a whole ss_cold sign_2ms run slower
+       than the PULSE source (1,323 s against 1,208 s).
+     - medium
+     - The square source is dropped and the PULSE source stays.
+     - the README's run-time table
+   * - 18
+     - Per-run budgets of 12 and 10 minutes need about 35 fewer MOSFETs a
+       core, and eight runs side by side are slower than one alone, which can
+       push ss_cold runs past signoff's 30-minute default.
+     - medium
+     - The makespan is budgeted from a wave of eight ss_cold sign_2ms runs
+       side by side, the ripple benches carry ``minutes`` and are listed
+       first.
+     - the README's run-time table
+   * - 19
+     - With the drawn core as the only listed cell, LVS finds none of the five
+       blocks, the power bench finds no bias block, and cvb, an ideal 10 fF
+       capacitor inside differentiator.spice, fails LVS.
+     - medium
+     - The bias block and the five blocks are listed beside the core with no
+       layout, and cvb moves into the benches that use the differentiator on
+       its own.
+     - ``lvs`` and the power row of ``signoff/pixel.toml``
