@@ -43,8 +43,9 @@ changed, and the row or run that now covers it. A row name is a row of
      - high
      - A slow OTA reopens the gap between the two classic pulses, and the
        hold-off outlasts the end of the second one.
-     - ``double_pulse_classic``, ``double_pulse_removed`` (which prints
-       ``classic_end_ms``), ``sign_2ms``
+     - ``double_pulse_classic``, ``double_pulse_removed`` and
+       ``holdoff_outlasts_classic`` (bench ``double_pulse``, with the classic
+       detector as a bench reference), ``sign_2ms``
    * - 4
      - A stray pulse when the power-up blanking ends facilitates every pixel
        for up to 200 ms, so the start-up edge at 100 ms finds C still

@@ -117,30 +117,160 @@ def test_diff_loop_refuses_a_zero_threshold_current(tmp_path):
 
 
 # DOUBLE PULSE
-def double_pulse_run(folder, classic, product, release):
+CROSS = 40e-3
+TRANSIT = 15e-3
+
+
+def bump(time, centre, height):
+    return height * np.exp(-((time - centre) / 0.2e-3) ** 2)
+
+
+def free_node(time, releases):
+    """free is low from each (fall, rise) pair's fall to its rise: the power-up blanking and each hold-off."""
+    level = np.full_like(time, VDD)
+    for fall, rise in releases:
+        level[(time >= fall) & (time < rise)] = 0.0
+    return level
+
+
+def double_pulse_run(folder, classic, product, releases, merged, bumps=((40.3e-3, 0.1),), transit=TRANSIT):
     time = np.arange(0, 60e-3, 10e-6)
-    free = np.where(time >= release, VDD, 0.0)
-    columns = {"time": time, "v(hit)": logic(time, classic), "v(pulse)": logic(time, product), "v(xthr.free)": free,
-               "v(vdif)": 0.2 + 0.1 * np.exp(-((time - 40.3e-3) / 0.2e-3) ** 2), "v(vpr)": 0.5 + 0 * time}
-    return write_table(folder, columns, {"cross": 40e-3, "supply": VDD})
+    classic_vdif = 0.2 + sum(bump(time, centre, height) for centre, height in bumps)
+    columns = {"time": time, "v(hit)": logic(time, classic), "v(pulse)": logic(time, product),
+               "v(xthr.free)": free_node(time, releases), "v(merged)": logic(time, merged),
+               "v(vdif_classic)": classic_vdif, "v(xclassic.vpr)": 0.9 + 0 * time, "v(vdif)": 0.2 + 0 * time,
+               "v(vpr)": 0.6 + 0 * time}
+    return write_table(folder, columns, {"cross": CROSS, "supply": VDD, "transit": transit})
 
 
-def test_double_pulse_counts_both_stages_and_times_the_second_pulse(tmp_path):
-    folder = double_pulse_run(tmp_path / "run", [(40.3e-3, 40.6e-3), (42e-3, 43.5e-3)], [(40.3e-3, 40.45e-3)], 50.5e-3)
+# Power-up blanking ends at 10 ms; the hold-off from the pulse at 40.3 ms ends at 50.5 ms.
+RELEASES = [(0, 10e-3), (40.3e-3, 50.5e-3)]
+
+
+def test_double_pulse_times_both_classic_pulses_the_holdoff_and_the_merged_pulse(tmp_path):
+    folder = double_pulse_run(tmp_path / "run", [(40.3e-3, 40.6e-3), (42e-3, 43.5e-3)], [(40.3e-3, 40.45e-3)], RELEASES,
+                              [(40.4e-3, 42.2e-3)])
     code, figures, _ = run_post("double_pulse", folder)
     assert code == 0
-    assert figures["classic_pulses"] == [2] and figures["holdoff_pulses"] == [1]
-    assert figures["classic_end_ms"] == [pytest.approx(3.5, abs=0.02)]
+    assert figures["classic_pulses"] == [2] and figures["holdoff_pulses"] == [1] and figures["merged_pulses"] == [1]
     assert figures["classic_width_ms"] == [pytest.approx(0.3, abs=0.02)]
+    assert figures["classic_second_ms"] == [pytest.approx(1.5, abs=0.02)]
+    assert figures["classic_end_ms"] == [pytest.approx(3.5, abs=0.02)]
     assert figures["pulse_ms"] == [pytest.approx(0.15, abs=0.02)]
     assert figures["holdoff_end_ms"] == [pytest.approx(10.5, abs=0.02)]
-    assert figures["vdif_peak_mv"] == [pytest.approx(300, rel=1e-3)]
+    assert figures["holdoff_margin_ms"] == [pytest.approx(7.0, abs=0.03)]
+    assert figures["merged_width_ms"] == [pytest.approx(1.8, abs=0.02)]
+    assert figures["classic_vdif_peak_mv"] == [pytest.approx(300, rel=1e-3)]
 
 
-def test_double_pulse_without_a_release_has_no_figures(tmp_path):
-    folder = double_pulse_run(tmp_path / "run", [(40.3e-3, 40.6e-3)], [(40.3e-3, 40.45e-3)], 1.0)
+@pytest.mark.parametrize("first, second", [((40.3e-3, 40.6e-3), (42e-3, 43.5e-3)), ((40.3e-3, 41.8e-3), (42.2e-3, 42.5e-3))])
+def test_double_pulse_takes_the_width_of_the_first_and_the_end_of_the_second(tmp_path, first, second):
+    folder = double_pulse_run(tmp_path / "run", [first, second], [(40.3e-3, 40.45e-3)], RELEASES, [(40.4e-3, 42.2e-3)])
+    figures = run_post("double_pulse", folder)[1]
+    assert figures["classic_width_ms"] == [pytest.approx((first[1] - first[0]) * 1e3, abs=0.02)]
+    assert figures["classic_second_ms"] == [pytest.approx((second[1] - second[0]) * 1e3, abs=0.02)]
+    assert figures["classic_end_ms"] == [pytest.approx((second[1] - CROSS) * 1e3, abs=0.02)]
+
+
+@pytest.mark.parametrize("bumps", [((40.3e-3, 0.1), (42e-3, 0.05)), ((40.3e-3, 0.05), (42e-3, 0.1))])
+def test_double_pulse_vdif_peak_is_the_higher_bump_in_either_order(tmp_path, bumps):
+    folder = double_pulse_run(tmp_path / "run", [(40.3e-3, 40.6e-3)], [(40.3e-3, 40.45e-3)], RELEASES, [], bumps)
+    assert run_post("double_pulse", folder)[1]["classic_vdif_peak_mv"] == [pytest.approx(300, rel=1e-3)]
+
+
+def test_double_pulse_holdoff_that_ends_before_the_second_pulse_has_a_negative_margin(tmp_path):
+    folder = double_pulse_run(tmp_path / "run", [(40.3e-3, 40.6e-3), (42e-3, 43.5e-3)], [(40.3e-3, 40.45e-3)],
+                              [(0, 10e-3), (40.3e-3, 42e-3)], [(40.4e-3, 42.2e-3)])
+    figures = run_post("double_pulse", folder)[1]
+    assert figures["holdoff_end_ms"] == [pytest.approx(2.0, abs=0.02)]
+    assert figures["holdoff_margin_ms"] == [pytest.approx(-1.5, abs=0.03)]
+
+
+def test_double_pulse_without_a_second_classic_pulse_prints_the_rest(tmp_path):
+    folder = double_pulse_run(tmp_path / "run", [(40.3e-3, 41.5e-3)], [(40.3e-3, 40.45e-3)], RELEASES, [(40.4e-3, 42.2e-3)])
+    code, figures, _ = run_post("double_pulse", folder)
+    assert code == 0
+    assert figures["classic_pulses"] == [1] and figures["holdoff_end_ms"] == [pytest.approx(10.5, abs=0.02)]
+    assert not {"classic_second_ms", "classic_end_ms", "holdoff_margin_ms"} & set(figures)
+
+
+def test_double_pulse_second_pulse_still_high_at_the_end_has_no_end(tmp_path):
+    folder = double_pulse_run(tmp_path / "run", [(40.3e-3, 40.6e-3), (42e-3, 70e-3)], [(40.3e-3, 40.45e-3)], RELEASES, [])
+    code, figures, _ = run_post("double_pulse", folder)
+    assert code == 0 and figures["classic_pulses"] == [2]
+    assert not {"classic_second_ms", "classic_end_ms", "holdoff_margin_ms", "merged_width_ms"} & set(figures)
+
+
+def test_double_pulse_without_a_release_has_no_holdoff_end(tmp_path):
+    folder = double_pulse_run(tmp_path / "run", [(40.3e-3, 40.6e-3), (42e-3, 43.5e-3)], [(40.3e-3, 40.45e-3)],
+                              [(0, 10e-3), (40.3e-3, 1.0)], [(40.4e-3, 42.2e-3)])
+    code, figures, _ = run_post("double_pulse", folder)
+    assert code == 0 and figures["classic_end_ms"] == [pytest.approx(3.5, abs=0.02)]
+    assert "holdoff_end_ms" not in figures and "holdoff_margin_ms" not in figures
+
+
+def test_double_pulse_refuses_missing_or_garbled_data(tmp_path):
+    folder = double_pulse_run(tmp_path / "run", [(40.3e-3, 40.6e-3)], [(40.3e-3, 40.45e-3)], RELEASES, [])
+    (folder / "meta.txt").write_text(f"cross {CROSS}\nsupply {VDD}\n")
     code, figures, error = run_post("double_pulse", folder)
-    assert code == 1 and not figures and "never rises" in error
+    assert code == 1 and not figures and "transit" in error
+
+    folder = double_pulse_run(tmp_path / "garbled", [(40.3e-3, 40.6e-3)], [(40.3e-3, 40.45e-3)], RELEASES, [])
+    lines = (folder / "tran.txt").read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    (folder / "tran.txt").write_text("\n".join(lines) + "\n")
+    code, figures, error = run_post("double_pulse", folder)
+    assert code == 1 and not figures and "not a row of numbers" in error
+
+    assert run_post("double_pulse", tmp_path / "missing")[0] == 1
+
+
+def test_double_pulse_needs_the_merged_stage(tmp_path):
+    folder = double_pulse_run(tmp_path / "run", [(40.3e-3, 40.6e-3)], [(40.3e-3, 40.45e-3)], RELEASES, [])
+    lines = (folder / "tran.txt").read_text().splitlines()
+    lines[0] = lines[0].replace("v(merged)", "v(other)")
+    (folder / "tran.txt").write_text("\n".join(lines) + "\n")
+    code, figures, error = run_post("double_pulse", folder)
+    assert code == 1 and not figures and "v(merged)" in error
+
+
+# TRANSIT SCAN
+def scan_points(counts):
+    return [(transit, {"classic_pulses": count}) for transit, count in counts]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_scan_onset_is_the_slowest_transit_that_fires_twice(order):
+    from pipdir import double_pulse_scan
+    counts = [(30, 1), (20, 1), (15, 2), (10, 2), (2, 2)][::order]
+    assert double_pulse_scan.onset(scan_points(counts)) == 15
+    assert double_pulse_scan.onset(scan_points([(30, 1), (20, 0)][::order])) is None
+
+
+def test_scan_reads_every_run_slowest_first(tmp_path):
+    from pipdir import double_pulse_scan
+    for transit, classic in [(5e-3, [(40.1e-3, 40.5e-3), (41e-3, 41.4e-3)]), (20e-3, [(40.1e-3, 41.5e-3)])]:
+        double_pulse_run(tmp_path / f"tt_transit_{transit * 1e3:g}m", classic, [(40.1e-3, 40.25e-3)], RELEASES, [],
+                         transit=transit)
+    points = double_pulse_scan.scan(tmp_path)
+    assert [transit for transit, _ in points] == [pytest.approx(20), pytest.approx(5)]
+    assert double_pulse_scan.onset(points) == pytest.approx(5)
+    assert "Onset of the classic double pulse: 5 ms transit." in double_pulse_scan.table(points)
+
+
+def test_scan_of_an_empty_folder_fails(tmp_path):
+    from pipdir import double_pulse_scan
+    with pytest.raises(ValueError):
+        double_pulse_scan.scan(tmp_path)
+
+
+def test_double_pulse_plot_writes_a_small_png(tmp_path):
+    from pipdir import double_pulse_plot
+    folder = double_pulse_run(tmp_path / "run", [(40.3e-3, 40.6e-3), (42e-3, 43.5e-3)], [(40.3e-3, 40.45e-3)], RELEASES,
+                              [(40.4e-3, 42.2e-3)])
+    output = tmp_path / "double_pulse.png"
+    double_pulse_plot.draw(folder, output)
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and output.stat().st_size < 100_000
 
 
 # OUTPUT CURRENT AND PERSISTENCE
