@@ -37,7 +37,7 @@ $(CROSSED_BENCHES:%=crossed-%): crossed-%:
 	-signoff sim benches/crossed.toml $* --corner $(CROSSED_CORNERS) $(CROSSED_$*) -j $(JOBS) --out build/signoff/crossed/$*
 
 # Outside CI: the transit at which the classic detector first fires twice, recorded in doc/double_pulse_scan.md.
-TRANSITS := 2m,3m,5m,7m,10m,11m,12m,13m,14m,15m,16m,17m,18m,19m,20m,25m,30m,40m,50m
+TRANSITS := 2m,3m,5m,7m,10m,12m,14m,16m,18m,20m,22m,24m,25m,26m,27m,28m,29m,30m,35m,40m,50m
 
 double-pulse-scan:
 	-signoff sim signoff/pipdir.toml double_pulse --corner tt --at transit=$(TRANSITS) -j 2 --out build/double_pulse_scan

@@ -1,6 +1,6 @@
 Double pulse of the classic detector, its removal by the hold-off, and the merged pulse of PIPDIR's own front end, fast falling 74% edge at 1 nA
-* 15 ms transit: the onset of the classic double pulse at tt, found by the transit scan (make double-pulse-scan).
-.param transit=15m
+* 26 ms transit: the onset of the classic double pulse at tt, found by the transit scan (make double-pulse-scan).
+.param transit=26m
 .param ibg=1n polarity=-1 cross=40m stop=75m
 .param ramp={transit/10}
 

@@ -126,6 +126,35 @@ Classic second pulse not reproduced
    standing current of 13 pA instead of 5 pA, and nb_cas references of 0.5 and
    1 nA instead of 0.25 nA (faster adaptation), still gave one pulse (1.3 to
    1.7 ms wide).
+   The classic detector of "Pulse-Based 2-D Motion Sensors" (Section III) is
+   now built from kit devices as a bench reference (benches/include/
+   classic.spice) and feeds PIPDIR's own threshold stage in the double-pulse
+   bench.
+
+Classic reference: photoreceptor level
+   With an input device of w=1 l=4 and a feedback device of w=2 l=2, the
+   classic vpr rested at 0.77 V, a falling edge pulled the follower node to
+   0.37 V and the pFET follower ran in triode against vdif. Long, narrow
+   input and feedback devices (w=0.5 l=20) raise vpr to 0.95 V. At w=0.42
+   l=20 nfet_01v8 fails its parameter check in the ss model bin (negative
+   Pclm) and the ss_cold operating point came out as NaN.
+
+Classic reference: adaptive element
+   An element of w=16 l=0.5 put its gate capacitance across C1 and cut the
+   transient gain from 5 to about 3, so the recovery was too small to fire.
+   Two antiparallel lvt diodes of w=4 l=0.5 give a gain of about 4.
+
+Classic reference: differentiator
+   With a fast OTA and no standing current, the catch-up at the start of a
+   slow falling edge fired a pulse of its own, and ringing at low current
+   split the first pulse, so two or three pulses came at 17 to 20 ms transit
+   and one at 2 ms, the reverse of the classic trend. A 2 pA standing current
+   into the follower node holds the OTA at the pFET follower's conduction
+   edge. A 9x9 or 12x12 um MIM on the OTA output damped the loop but gave no
+   second pulse at any transit, and an lvt nFET follower left a dead zone of
+   only about 0.4 V, so at 2 to 3 ms transit the gap between the pulses was
+   30 to 60 us and the stage did not fall between them. An svt nFET follower
+   and a 4x4 um MIM give gaps of 0.22 to 0.46 ms.
 
 FTC
 ---
