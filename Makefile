@@ -1,8 +1,12 @@
 # PIPDIR: benches, measurements and sign-off
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# The post scripts that signoff runs call python3, which must be the environment's.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all test pytest signoff demo double-pulse-scan double-pulse-plot clean
 
@@ -10,14 +14,20 @@ all: test
 
 test: pytest signoff
 
-pytest:
+# PYTHON ENVIRONMENT
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
+pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole; the last line of each is its verdict.
-signoff:
+signoff: $(PYTHON)
 	@set -e; for config in $(CONFIGS); do signoff run $$config -j $(JOBS); done
 
-demo:
+demo: $(PYTHON)
 	signoff sim signoff/pipdir.toml row_function --corner tt -j 2
 	$(PYTHON) -m pipdir.demo build/signoff/pipdir.sim.row_function/spec/row_function doc/row_function.png
 
@@ -30,20 +40,20 @@ CROSSED_pr_swing := --at polarity=1,-1 --at ibg=100p,10n
 CROSSED_mc_latency := --samples 0 --at polarity=1,-1 --at ibg=100p,10n
 .PHONY: crossed $(CROSSED_BENCHES:%=crossed-%)
 
-crossed: $(CROSSED_BENCHES:%=crossed-%)
+crossed: $(CROSSED_BENCHES:%=crossed-%) $(PYTHON)
 	$(PYTHON) -m pipdir.crossed doc/crossed_corners.md benches/crossed.toml build/signoff/crossed $(CROSSED_BENCHES)
 
-$(CROSSED_BENCHES:%=crossed-%): crossed-%:
+$(CROSSED_BENCHES:%=crossed-%): crossed-%: $(PYTHON)
 	-signoff sim benches/crossed.toml $* --corner $(CROSSED_CORNERS) $(CROSSED_$*) -j $(JOBS) --out build/signoff/crossed/$*
 
 # Outside CI: the transit at which the classic detector first fires twice, recorded in doc/double_pulse_scan.md.
 TRANSITS := 2m,3m,5m,7m,10m,12m,14m,16m,18m,20m,22m,24m,25m,26m,27m,28m,29m,30m,35m,40m,50m
 
-double-pulse-scan:
+double-pulse-scan: $(PYTHON)
 	-signoff sim signoff/pipdir.toml double_pulse --corner tt --at transit=$(TRANSITS) -j 2 --out build/double_pulse_scan
 	$(PYTHON) -m pipdir.double_pulse_scan build/double_pulse_scan/spec/double_pulse doc/double_pulse_scan.md
 
-double-pulse-plot:
+double-pulse-plot: $(PYTHON)
 	signoff sim signoff/pipdir.toml double_pulse --corner tt
 	$(PYTHON) -m pipdir.double_pulse_plot build/signoff/pipdir.sim.double_pulse/spec/double_pulse/tt doc/double_pulse.png
 
