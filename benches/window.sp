@@ -23,11 +23,11 @@ rshort short_drive trig_short 10k
 rlong long_drive trig_long 10k
 
 * FTC UNDER TEST
-xearly vdd 0 pulse pulse_n vdd trig_early fac_early left_early right_early pb_fac nb_leak ftc
-xshort vdd 0 pulse pulse_n vdd trig_short fac_short left_short right_short pb_fac nb_leak ftc
-xlong vdd 0 pulse pulse_n vdd trig_long fac_long left_long right_long pb_fac nb_leak ftc
+xearly vdd 0 pulse pulse_n vdd trig_early fac_early left_early right_early pb_fac nb_leak nb_out ftc
+xshort vdd 0 pulse pulse_n vdd trig_short fac_short left_short right_short pb_fac nb_leak nb_out ftc
+xlong vdd 0 pulse pulse_n vdd trig_long fac_long left_long right_long pb_fac nb_leak nb_out ftc
 * The left neighbour of xearly fires at 55 ms, so its vleft path sees fac_early as fac_in.
-xneighbour vdd 0 0 trig_early fac_early vdd fac_neighbour neighbour_left neighbour_right pb_fac nb_leak ftc
+xneighbour vdd 0 0 trig_early fac_early vdd fac_neighbour neighbour_left neighbour_right pb_fac nb_leak nb_out ftc
 
 * WIRES
 cearly fac_early 0 15f $ estimated wire load
@@ -36,6 +36,7 @@ clong fac_long 0 15f $ estimated wire load
 cneighbour fac_neighbour 0 15f $ estimated wire load
 
 * TIMING
+.csparam pulse={own}
 .csparam early_end={early + 0.1m}
 .csparam late={late}
 .csparam supply={vdd}
@@ -43,10 +44,11 @@ cneighbour fac_neighbour 0 15f $ estimated wire load
 .control
 set wr_singlescale
 set wr_vecnames
-save v(right_early) v(neighbour_left) v(right_short) v(right_long)
-tran 10u 96m 0 50u
-wrdata tran.txt v(right_early) v(neighbour_left) v(right_short) v(right_long)
-echo "early_end $&early_end" > meta.txt
+save v(right_early) v(neighbour_left) v(right_short) v(right_long) v(fac_long)
+tran 10u 106m 0 50u
+wrdata tran.txt v(right_early) v(neighbour_left) v(right_short) v(right_long) v(fac_long)
+echo "pulse $&pulse" > meta.txt
+echo "early_end $&early_end" >> meta.txt
 echo "late $&late" >> meta.txt
 echo "supply $&supply" >> meta.txt
 rusage time

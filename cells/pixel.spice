@@ -7,7 +7,7 @@
 xpr vdd vss pd vpr vfb vfb pb_pr nb_cas photoreceptor
 xdiff vdd vss vpr vdif vo vo pb_diff nb_diff nb_rect differentiator
 xthr vdd vss vdif pulse trig_out pb_thr nb_hold threshold
-xftc vdd vss pulse trig_out fac_in trig_in fac_out vleft vright pb_fac nb_leak ftc
+xftc vdd vss pulse trig_out fac_in trig_in fac_out vleft vright pb_fac nb_leak nb_out ftc
 xota vdd vss vright vleft iout nb_out output_ota
 
 * WIRES

@@ -182,13 +182,20 @@ def test_persist_fails_on_the_wrong_sign(tmp_path):
 
 
 # FACILITATION WINDOW
-def window_run(folder, early_level, late_level):
-    time = np.arange(0, 96e-3, 10e-6)
+def facilitation(time, pulse, close):
+    """fac drops 1.5 V at the pulse, leaks up at 12 V/s until 0.6 V below VDD, and snaps to VDD close seconds after the pulse."""
+    leak = np.minimum(VDD - 1.5 + 12.0 * np.clip(time - pulse, 0, None), VDD - 0.6)
+    return np.where((time < pulse) | (time >= pulse + close), VDD, leak)
+
+
+def window_run(folder, early_level, late_level, pulse=5e-3, close=70e-3):
+    time = np.arange(0, 106e-3, 10e-6)
     columns = {"time": time, "v(right_early)": np.where(time > 60e-3, early_level, 0.0),
                "v(neighbour_left)": np.where(time > 60e-3, early_level - 0.05, 0.0),
                "v(right_short)": np.where((time > 90e-3) & (time < 91e-3), late_level, 0.0),
-               "v(right_long)": np.where((time > 90e-3) & (time < 92e-3), 2 * late_level, 0.0)}
-    return write_table(folder, columns, {"early_end": 60.1e-3, "late": 90e-3, "supply": VDD})
+               "v(right_long)": np.where((time > 90e-3) & (time < 92e-3), 2 * late_level, 0.0),
+               "v(fac_long)": facilitation(time, pulse, close)}
+    return write_table(folder, columns, {"pulse": pulse, "early_end": 60.1e-3, "late": 90e-3, "supply": VDD})
 
 
 def test_window_open_and_closed(tmp_path):
@@ -200,7 +207,27 @@ def test_window_open_and_closed(tmp_path):
     assert figures["closed_long_v"] == [pytest.approx(0.2)]
 
 
+@pytest.mark.parametrize("pulse, close", [(5e-3, 70e-3), (8e-3, 62e-3)])
+def test_window_close_is_the_snap_after_the_pulse(tmp_path, pulse, close):
+    code, figures, _ = run_post("window", window_run(tmp_path / "run", VDD, 0, pulse, close))
+    assert code == 0
+    assert figures["close_ms"] == [pytest.approx(close * 1e3, abs=0.02)]
+
+
+def test_window_that_never_snaps_has_no_close(tmp_path):
+    code, figures, error = run_post("window", window_run(tmp_path / "run", VDD, 0, close=200e-3))
+    assert code == 1 and not figures and "never rises" in error
+
+
 def test_window_fails_without_its_times(tmp_path):
     folder = window_run(tmp_path / "run", VDD, 0)
     (folder / "meta.txt").write_text("early_end 0.0601\nsupply 1.8\n")
     assert run_post("window", folder)[0] == 1
+
+
+def test_window_fails_without_fac(tmp_path):
+    folder = window_run(tmp_path / "run", VDD, 0)
+    lines = (folder / "tran.txt").read_text().split("\n")
+    (folder / "tran.txt").write_text("\n".join(" ".join(line.split()[:-1]) for line in lines if line) + "\n")
+    code, figures, error = run_post("window", folder)
+    assert code == 1 and not figures and "fac_long" in error

@@ -8,7 +8,7 @@
 xsupply vdd 0 supply volts={vdd}
 xcurrents vdd 0 pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out bias_currents
 xbias vdd 0 pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out bias
-xftc vdd 0 pulse pulse_n fac_in trig_in fac vleft vright pb_fac nb_leak ftc
+xftc vdd 0 pulse pulse_n fac_in trig_in fac vleft vright pb_fac nb_leak nb_out ftc
 xota vdd 0 vright vleft iout nb_out output_ota
 xsense iout 0 sense vout={vout}
 

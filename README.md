@@ -82,9 +82,9 @@ Each bias line comes from one diode-connected reference in `cells/bias.spice`, f
 | nb_diff | 1 nA | 0.5 nA OTA tail, 2.3 nA follower sink |
 | pb_thr | 260 pA | 26 pA threshold and timing sources |
 | nb_hold | 300 pA | 30 pA hold-off leak |
-| pb_fac | 125 pA | 12.5 pA facilitation leak |
+| pb_fac | 120 pA | 12 pA facilitation leak |
 | nb_leak | 390 pA | 39 pA on each direction node and the window sense |
-| nb_out | 10 nA | 100 nA output tail |
+| nb_out | 10 nA | 100 nA output tail, 30 nA facilitation discharge during a pulse |
 
 ## Blocks
 
@@ -93,7 +93,7 @@ Each bias line comes from one diode-connected reference in `cells/bias.spice`, f
 | Photoreceptor | `cells/photoreceptor.spice` | Delbrück adaptive photoreceptor, cascoded nFET input, MIM divider with a transient gain of 3, and an adaptive element of two unbalanced follower pairs whose sinh-shaped current is set by nb_cas |
 | Differentiator | `cells/differentiator.spice` | five-transistor OTA with a pFET input pair driving one nFET follower with a standing sink current, so the loop has no dead zone; the capacitor current is rectified at the other plate and both signs are folded into one nFET diode (vdif) |
 | Threshold | `cells/threshold.spice` | `threshold_core` (the two-transistor amplifier and two inverters of the classic stage) wrapped by the hold-off: a hit fills a hold node that a 30 pA leak empties in about 10 ms, and a width node sets a pulse of about 0.15 ms |
-| FTC | `cells/ftc.spice` | facilitation MIM to VDD with a clamped discharge and a window-end pull-up, two direction MIMs charged through series pFETs and discharged by nFET leaks |
+| FTC | `cells/ftc.spice` | facilitation MIM to VDD with a current-limited, clamped discharge and a window-end pull-up, two direction MIMs charged through series pFETs and discharged by nFET leaks |
 | Output OTA | `cells/output_ota.spice` | nFET pair on vright and vleft, pFET mirror, 100 nA tail |
 | Bias | `cells/bias.spice` | one reference per line, each decoupled to its own rail |
 

@@ -21,7 +21,7 @@ A figure is held to every row of the sign-off configuration (locked or the proje
 | pr_step | every row holds | every row holds | every row holds | every row holds |
 | diff_loop | every row holds | every row holds | every row holds | every row holds |
 | mc_latency | every row holds | every row holds | every row holds | every row holds |
-| window | misses facilitation_closed | every row holds | every row holds | misses facilitation_closed |
+| window | every row holds | every row holds | every row holds | every row holds |
 | persist | every row holds | every row holds | every row holds | every row holds |
 | iout | every row holds | every row holds | every row holds | every row holds |
 | power | every row holds | every row holds | every row holds | every row holds |
@@ -35,20 +35,20 @@ Rows on its figures: photoreceptor_phase_margin (pm_deg, at least 45 deg).
 
 | Corner | Point | pm_deg | crossover_hz | low_gain_db | Rows |
 |---|---|---|---|---|---|
-| ss_cold_vdd_high | ibg=100p | 84.45 | 448.51 | 52.643 | photoreceptor_phase_margin holds |
-| ss_cold_vdd_high | ibg=10n | 88.651 | 454.62 | 52.795 | photoreceptor_phase_margin holds |
-| ff_hot_vdd_low | ibg=100p | 83.051 | 409.29 | 52.591 | photoreceptor_phase_margin holds |
-| ff_hot_vdd_low | ibg=10n | 86.915 | 419.65 | 53.081 | photoreceptor_phase_margin holds |
-| ss_cold_rc_low | ibg=100p | 83.431 | 531.85 | 52.448 | photoreceptor_phase_margin holds |
-| ss_cold_rc_low | ibg=10n | 88.406 | 540.59 | 52.57 | photoreceptor_phase_margin holds |
-| ff_hot_rc_high | ibg=100p | 83.953 | 345.3 | 52.748 | photoreceptor_phase_margin holds |
-| ff_hot_rc_high | ibg=10n | 87.204 | 352.65 | 53.309 | photoreceptor_phase_margin holds |
+| ss_cold_vdd_high | ibg=100p | 84.449 | 448.51 | 52.643 | photoreceptor_phase_margin holds |
+| ss_cold_vdd_high | ibg=10n | 88.65 | 454.62 | 52.795 | photoreceptor_phase_margin holds |
+| ff_hot_vdd_low | ibg=100p | 83.049 | 409.28 | 52.591 | photoreceptor_phase_margin holds |
+| ff_hot_vdd_low | ibg=10n | 86.912 | 419.65 | 53.081 | photoreceptor_phase_margin holds |
+| ss_cold_rc_low | ibg=100p | 83.432 | 531.86 | 52.448 | photoreceptor_phase_margin holds |
+| ss_cold_rc_low | ibg=10n | 88.407 | 540.59 | 52.57 | photoreceptor_phase_margin holds |
+| ff_hot_rc_high | ibg=100p | 83.949 | 345.29 | 52.748 | photoreceptor_phase_margin holds |
+| ff_hot_rc_high | ibg=10n | 87.2 | 352.65 | 53.309 | photoreceptor_phase_margin holds |
 
 Rows as `signoff sim` judged them over these runs:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Photoreceptor loop phase margin at both ends of the background range | at least 45 | 83.051 | deg | ff_hot_vdd_low ibg=100p | 83.051 | 88.651 | met on the schematic |
+| Photoreceptor loop phase margin at both ends of the background range | at least 45 | 83.049 | deg | ff_hot_vdd_low ibg=100p | 83.049 | 88.65 | met on the schematic |
 
 ## pr_swing
 
@@ -58,22 +58,22 @@ Rows on its figures: pr_swing_top (vpr_max_v, at most 0.95 V); pr_swing_bottom (
 
 | Corner | Point | vpr_rest_v | vpr_max_v | vpr_min_v | edge_slope_vps | recovery_slope_vps | recovery_20_ms | recovery_10_ms | Rows |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_vdd_high | ibg=100p polarity=-1.0 | 0.65118 | 0.65118 | 0.48118 | 422.25 | 43.932 | 2.05 | 3.09 | pr_swing_top holds; pr_swing_bottom holds |
+| ss_cold_vdd_high | ibg=100p polarity=-1.0 | 0.65118 | 0.65118 | 0.48118 | 422.24 | 43.934 | 2.05 | 3.09 | pr_swing_top holds; pr_swing_bottom holds |
 | ss_cold_vdd_high | ibg=100p polarity=1.0 | 0.59928 | 0.75561 | 0.59928 | 245.35 | 25.714 | 2.43 | 3.77 | pr_swing_top holds; pr_swing_bottom holds |
-| ss_cold_vdd_high | ibg=10n polarity=-1.0 | 0.78488 | 0.78493 | 0.61081 | 626.64 | 33.293 | 2.35 | 3.56 | pr_swing_top holds; pr_swing_bottom holds |
-| ss_cold_vdd_high | ibg=10n polarity=1.0 | 0.72717 | 0.90119 | 0.72706 | 263.05 | 35.341 | 2.62 | 3.83 | pr_swing_top holds; pr_swing_bottom holds |
-| ff_hot_vdd_low | ibg=100p polarity=-1.0 | 0.3524 | 0.3524 | 0.19166 | 402.42 | 40.926 | 2.53 | 3.87 | pr_swing_top holds; pr_swing_bottom holds |
-| ff_hot_vdd_low | ibg=100p polarity=1.0 | 0.30126 | 0.45476 | 0.30125 | 249.05 | 34.526 | 2.83 | 4.19 | pr_swing_top holds; pr_swing_bottom holds |
-| ff_hot_vdd_low | ibg=10n polarity=-1.0 | 0.51501 | 0.51508 | 0.30646 | 763.02 | 62.794 | 2.74 | 3.93 | pr_swing_top holds; pr_swing_bottom holds |
-| ff_hot_vdd_low | ibg=10n polarity=1.0 | 0.44453 | 0.65053 | 0.44433 | 312.49 | 65.805 | 2.93 | 4.11 | pr_swing_top holds; pr_swing_bottom holds |
-| ss_cold_rc_low | ibg=100p polarity=-1.0 | 0.65407 | 0.65408 | 0.47509 | 485.16 | 75.055 | 1.87 | 2.83 | pr_swing_top holds; pr_swing_bottom holds |
-| ss_cold_rc_low | ibg=100p polarity=1.0 | 0.60217 | 0.76201 | 0.60217 | 290.21 | 38.003 | 2.38 | 3.56 | pr_swing_top holds; pr_swing_bottom holds |
-| ss_cold_rc_low | ibg=10n polarity=-1.0 | 0.78805 | 0.7881 | 0.60957 | 726.96 | 47.727 | 2.2 | 3.33 | pr_swing_top holds; pr_swing_bottom holds |
-| ss_cold_rc_low | ibg=10n polarity=1.0 | 0.73017 | 0.90858 | 0.73003 | 312.29 | 52.148 | 2.43 | 3.54 | pr_swing_top holds; pr_swing_bottom holds |
-| ff_hot_rc_high | ibg=100p polarity=-1.0 | 0.34952 | 0.34952 | 0.19428 | 346.81 | 27.232 | 2.6 | 4.12 | pr_swing_top holds; pr_swing_bottom holds |
-| ff_hot_rc_high | ibg=100p polarity=1.0 | 0.29835 | 0.4486 | 0.29835 | 209.56 | 23.937 | 2.85 | 4.49 | pr_swing_top holds; pr_swing_bottom holds |
-| ff_hot_rc_high | ibg=10n polarity=-1.0 | 0.512 | 0.51206 | 0.30769 | 650.71 | 45.104 | 3.03 | 4.33 | pr_swing_top holds; pr_swing_bottom holds |
-| ff_hot_rc_high | ibg=10n polarity=1.0 | 0.44162 | 0.6436 | 0.44145 | 261.22 | 46.198 | 3.26 | 4.6 | pr_swing_top holds; pr_swing_bottom holds |
+| ss_cold_vdd_high | ibg=10n polarity=-1.0 | 0.78488 | 0.78493 | 0.61081 | 626.64 | 33.294 | 2.35 | 3.56 | pr_swing_top holds; pr_swing_bottom holds |
+| ss_cold_vdd_high | ibg=10n polarity=1.0 | 0.72717 | 0.90119 | 0.72706 | 263.05 | 35.342 | 2.62 | 3.83 | pr_swing_top holds; pr_swing_bottom holds |
+| ff_hot_vdd_low | ibg=100p polarity=-1.0 | 0.3524 | 0.3524 | 0.19166 | 402.4 | 40.93 | 2.53 | 3.87 | pr_swing_top holds; pr_swing_bottom holds |
+| ff_hot_vdd_low | ibg=100p polarity=1.0 | 0.30126 | 0.45476 | 0.30125 | 249.03 | 34.527 | 2.83 | 4.19 | pr_swing_top holds; pr_swing_bottom holds |
+| ff_hot_vdd_low | ibg=10n polarity=-1.0 | 0.51501 | 0.51508 | 0.30646 | 763 | 62.798 | 2.74 | 3.93 | pr_swing_top holds; pr_swing_bottom holds |
+| ff_hot_vdd_low | ibg=10n polarity=1.0 | 0.44453 | 0.65054 | 0.44433 | 312.47 | 65.81 | 2.93 | 4.11 | pr_swing_top holds; pr_swing_bottom holds |
+| ss_cold_rc_low | ibg=100p polarity=-1.0 | 0.65407 | 0.65408 | 0.47509 | 485.16 | 75.051 | 1.87 | 2.83 | pr_swing_top holds; pr_swing_bottom holds |
+| ss_cold_rc_low | ibg=100p polarity=1.0 | 0.60217 | 0.76201 | 0.60217 | 290.22 | 38.002 | 2.38 | 3.56 | pr_swing_top holds; pr_swing_bottom holds |
+| ss_cold_rc_low | ibg=10n polarity=-1.0 | 0.78805 | 0.7881 | 0.60957 | 726.97 | 47.725 | 2.2 | 3.33 | pr_swing_top holds; pr_swing_bottom holds |
+| ss_cold_rc_low | ibg=10n polarity=1.0 | 0.73017 | 0.90858 | 0.73003 | 312.29 | 52.143 | 2.43 | 3.54 | pr_swing_top holds; pr_swing_bottom holds |
+| ff_hot_rc_high | ibg=100p polarity=-1.0 | 0.34952 | 0.34952 | 0.19428 | 346.78 | 27.235 | 2.6 | 4.12 | pr_swing_top holds; pr_swing_bottom holds |
+| ff_hot_rc_high | ibg=100p polarity=1.0 | 0.29835 | 0.44861 | 0.29835 | 209.53 | 23.939 | 2.85 | 4.49 | pr_swing_top holds; pr_swing_bottom holds |
+| ff_hot_rc_high | ibg=10n polarity=-1.0 | 0.512 | 0.51206 | 0.30769 | 650.68 | 45.109 | 3.03 | 4.33 | pr_swing_top holds; pr_swing_bottom holds |
+| ff_hot_rc_high | ibg=10n polarity=1.0 | 0.44162 | 0.6436 | 0.44145 | 261.2 | 46.202 | 3.26 | 4.6 | pr_swing_top holds; pr_swing_bottom holds |
 
 Rows as `signoff sim` judged them over these runs:
 
@@ -90,16 +90,16 @@ Rows on its figures: pr_step_overshoot (overshoot_pct, at most 1.4 %).
 
 | Corner | Point | overshoot_pct | overshoot_up_pct | overshoot_down_pct | step_mv | Rows |
 |---|---|---|---|---|---|---|
-| ss_cold_vdd_high |  | 0.0090292 | 0.0090292 | 0 | 1.3416 | pr_step_overshoot holds |
-| ff_hot_vdd_low |  | 0.66105 | 0.66105 | 0.53503 | 1.0423 | pr_step_overshoot holds |
-| ss_cold_rc_low |  | 0.04694 | 0.04694 | 0.014643 | 1.3442 | pr_step_overshoot holds |
-| ff_hot_rc_high |  | 0.18473 | 0.18473 | 0.11856 | 1.0435 | pr_step_overshoot holds |
+| ss_cold_vdd_high |  | 0.0090696 | 0.0090696 | 0 | 1.3416 | pr_step_overshoot holds |
+| ff_hot_vdd_low |  | 0.66111 | 0.66111 | 0.53504 | 1.0423 | pr_step_overshoot holds |
+| ss_cold_rc_low |  | 0.046928 | 0.046928 | 0.014602 | 1.3442 | pr_step_overshoot holds |
+| ff_hot_rc_high |  | 0.18479 | 0.18479 | 0.1185 | 1.0435 | pr_step_overshoot holds |
 
 Rows as `signoff sim` judged them over these runs:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Photoreceptor overshoot on a 5% step at 26 pA, the damping of a 70 degree phase margin | at most 1.4 | 0.66105 | % | ff_hot_vdd_low | 0.0090292 | 0.66105 | met on the schematic |
+| Photoreceptor overshoot on a 5% step at 26 pA, the damping of a 70 degree phase margin | at most 1.4 | 0.66111 | % | ff_hot_vdd_low | 0.0090696 | 0.66111 | met on the schematic |
 
 ## diff_loop
 
@@ -109,28 +109,28 @@ Rows on its figures: differentiator_phase_margin (pm_deg, at least 45 deg).
 
 | Corner | Point | pm_deg | crossover_hz | threshold_pa | Rows |
 |---|---|---|---|---|---|
-| ss_cold_vdd_high | ibg=100p polarity=-1 | 88.813 | 3171.3 | -16.14 | differentiator_phase_margin holds |
-| ss_cold_vdd_high | ibg=100p polarity=1 | 88.811 | 3179.2 | 12.91 | differentiator_phase_margin holds |
-| ss_cold_vdd_high | ibg=10n polarity=-1 | 88.734 | 3221 | -18.647 | differentiator_phase_margin holds |
-| ss_cold_vdd_high | ibg=10n polarity=1 | 88.732 | 3231.1 | 13.358 | differentiator_phase_margin holds |
-| ff_hot_vdd_low | ibg=100p polarity=-1 | 88.306 | 3676.4 | -15.664 | differentiator_phase_margin holds |
-| ff_hot_vdd_low | ibg=100p polarity=1 | 88.31 | 3688.1 | 11.121 | differentiator_phase_margin holds |
-| ff_hot_vdd_low | ibg=10n polarity=-1 | 88.182 | 3743.1 | -20.216 | differentiator_phase_margin holds |
-| ff_hot_vdd_low | ibg=10n polarity=1 | 88.186 | 3761.9 | 6.9467 | differentiator_phase_margin holds |
-| ss_cold_rc_low | ibg=100p polarity=-1 | 88.32 | 3771.1 | -16.026 | differentiator_phase_margin holds |
-| ss_cold_rc_low | ibg=100p polarity=1 | 88.32 | 3783.2 | 9.2702 | differentiator_phase_margin holds |
-| ss_cold_rc_low | ibg=10n polarity=-1 | 88.248 | 3786.1 | -18.531 | differentiator_phase_margin holds |
-| ss_cold_rc_low | ibg=10n polarity=1 | 88.248 | 3801.3 | 8.7922 | differentiator_phase_margin holds |
-| ff_hot_rc_high | ibg=100p polarity=-1 | 88.825 | 3057.4 | -16.253 | differentiator_phase_margin holds |
-| ff_hot_rc_high | ibg=100p polarity=1 | 88.829 | 3065.9 | 14.866 | differentiator_phase_margin holds |
-| ff_hot_rc_high | ibg=10n polarity=-1 | 88.712 | 3120.9 | -20.955 | differentiator_phase_margin holds |
-| ff_hot_rc_high | ibg=10n polarity=1 | 88.716 | 3134.8 | 13.444 | differentiator_phase_margin holds |
+| ss_cold_vdd_high | ibg=100p polarity=-1 | 88.817 | 3088.1 | -16.14 | differentiator_phase_margin holds |
+| ss_cold_vdd_high | ibg=100p polarity=1 | 88.822 | 3096.6 | 12.91 | differentiator_phase_margin holds |
+| ss_cold_vdd_high | ibg=10n polarity=-1 | 88.738 | 3136.2 | -18.647 | differentiator_phase_margin holds |
+| ss_cold_vdd_high | ibg=10n polarity=1 | 88.744 | 3146.9 | 13.358 | differentiator_phase_margin holds |
+| ff_hot_vdd_low | ibg=100p polarity=-1 | 88.372 | 3364.5 | -15.664 | differentiator_phase_margin holds |
+| ff_hot_vdd_low | ibg=100p polarity=1 | 88.382 | 3375.9 | 11.121 | differentiator_phase_margin holds |
+| ff_hot_vdd_low | ibg=10n polarity=-1 | 88.246 | 3424.9 | -20.216 | differentiator_phase_margin holds |
+| ff_hot_vdd_low | ibg=10n polarity=1 | 88.257 | 3443.6 | 6.9464 | differentiator_phase_margin holds |
+| ss_cold_rc_low | ibg=100p polarity=-1 | 88.292 | 3912.8 | -16.026 | differentiator_phase_margin holds |
+| ss_cold_rc_low | ibg=100p polarity=1 | 88.297 | 3926.2 | 9.2705 | differentiator_phase_margin holds |
+| ss_cold_rc_low | ibg=10n polarity=-1 | 88.219 | 3927.9 | -18.529 | differentiator_phase_margin holds |
+| ss_cold_rc_low | ibg=10n polarity=1 | 88.225 | 3944.6 | 8.794 | differentiator_phase_margin holds |
+| ff_hot_rc_high | ibg=100p polarity=-1 | 88.909 | 2653.2 | -16.254 | differentiator_phase_margin holds |
+| ff_hot_rc_high | ibg=100p polarity=1 | 88.918 | 2660.9 | 14.866 | differentiator_phase_margin holds |
+| ff_hot_rc_high | ibg=10n polarity=-1 | 88.794 | 2707.6 | -20.955 | differentiator_phase_margin holds |
+| ff_hot_rc_high | ibg=10n polarity=1 | 88.806 | 2720.5 | 13.444 | differentiator_phase_margin holds |
 
 Rows as `signoff sim` judged them over these runs:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Differentiator loop phase margin at the threshold current, each sign | at least 45 | 88.182 | deg | ff_hot_vdd_low ibg=10n polarity=-1 | 88.182 | 88.829 | met on the schematic |
+| Differentiator loop phase margin at the threshold current, each sign | at least 45 | 88.219 | deg | ss_cold_rc_low ibg=10n polarity=-1 | 88.219 | 88.918 | met on the schematic |
 
 ## mc_latency
 
@@ -140,22 +140,22 @@ Rows on its figures: mismatch_latency_spread (latency_ms, at most 0.0707 ms); mi
 
 | Corner | Point | pulses | latency_ms | width_ms | vdif_peak_mv | Rows |
 |---|---|---|---|---|---|---|
-| ss_cold_vdd_high | ibg=100p polarity=-1.0 | 1 | 0.3955 | 0.1919 | 384.63 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ss_cold_vdd_high | ibg=100p polarity=1.0 | 1 | 0.58368 | 0.18982 | 357.83 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ss_cold_vdd_high | ibg=10n polarity=-1.0 | 1 | 0.3203 | 0.18751 | 383.59 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ss_cold_vdd_high | ibg=10n polarity=1.0 | 1 | 0.50867 | 0.19157 | 366.01 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ff_hot_vdd_low | ibg=100p polarity=-1.0 | 1 | 0.3945 | 0.117 | 224.15 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ff_hot_vdd_low | ibg=100p polarity=1.0 | 1 | 0.56094 | 0.11825 | 199.67 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ff_hot_vdd_low | ibg=10n polarity=-1.0 | 1 | 0.27732 | 0.11775 | 246.97 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ff_hot_vdd_low | ibg=10n polarity=1.0 | 1 | 0.42594 | 0.11438 | 224 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ss_cold_rc_low | ibg=100p polarity=-1.0 | 1 | 0.35951 | 0.12157 | 383.87 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ss_cold_rc_low | ibg=100p polarity=1.0 | 1 | 0.5285 | 0.12109 | 354.74 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ss_cold_rc_low | ibg=10n polarity=-1.0 | 1 | 0.28595 | 0.12011 | 382.69 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ss_cold_rc_low | ibg=10n polarity=1.0 | 1 | 0.4535 | 0.121 | 362.77 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ff_hot_rc_high | ibg=100p polarity=-1.0 | 1 | 0.4353 | 0.18358 | 224.74 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ff_hot_rc_high | ibg=100p polarity=1.0 | 1 | 0.61589 | 0.18461 | 202.94 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ff_hot_rc_high | ibg=10n polarity=-1.0 | 1 | 0.3097 | 0.18548 | 248.16 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ff_hot_rc_high | ibg=10n polarity=1.0 | 1 | 0.4775 | 0.184 | 226.85 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ss_cold_vdd_high | ibg=100p polarity=-1.0 | 1 | 0.3705 | 0.25983 | 386.05 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ss_cold_vdd_high | ibg=100p polarity=1.0 | 1 | 0.5195 | 0.26295 | 359.54 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ss_cold_vdd_high | ibg=10n polarity=-1.0 | 1 | 0.29867 | 0.26183 | 385.19 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ss_cold_vdd_high | ibg=10n polarity=1.0 | 1 | 0.4545 | 0.263 | 367.47 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ff_hot_vdd_low | ibg=100p polarity=-1.0 | 1 | 0.3915 | 0.165 | 221.59 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ff_hot_vdd_low | ibg=100p polarity=1.0 | 1 | 0.54094 | 0.16356 | 196.5 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ff_hot_vdd_low | ibg=10n polarity=-1.0 | 1 | 0.27867 | 0.16383 | 245.06 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ff_hot_vdd_low | ibg=10n polarity=1.0 | 1 | 0.4205 | 0.16505 | 221.79 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ss_cold_rc_low | ibg=100p polarity=-1.0 | 1 | 0.3305 | 0.162 | 385.93 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ss_cold_rc_low | ibg=100p polarity=1.0 | 1 | 0.4585 | 0.16041 | 357.29 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ss_cold_rc_low | ibg=10n polarity=-1.0 | 1 | 0.2605 | 0.159 | 385.28 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ss_cold_rc_low | ibg=10n polarity=1.0 | 1 | 0.3955 | 0.161 | 364.94 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ff_hot_rc_high | ibg=100p polarity=-1.0 | 1 | 0.4415 | 0.264 | 220.83 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ff_hot_rc_high | ibg=100p polarity=1.0 | 1 | 0.6105 | 0.262 | 198.56 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ff_hot_rc_high | ibg=10n polarity=-1.0 | 1 | 0.32037 | 0.26013 | 245.03 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ff_hot_rc_high | ibg=10n polarity=1.0 | 1 | 0.4835 | 0.264 | 223.77 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
 
 `signoff sim` judged no row in these runs.
 
@@ -165,24 +165,24 @@ Netlists: bias, ftc (schematic).
 
 Rows on its figures: facilitation_open (open_right_mv, at most 200 mV); facilitation_open_left (open_left_mv, at most 200 mV); facilitation_closed (closed_long_v, at most 0.3 V).
 
-| Corner | Point | open_right_mv | open_left_mv | closed_short_v | closed_long_v | Rows |
-|---|---|---|---|---|---|---|
-| ss_cold_vdd_high | temp=0 | 0.001547 | 0.001547 | 1.7129 | 1.9925 | facilitation_open holds; facilitation_open_left holds; facilitation_closed misses (at most 0.3 V) |
-| ss_cold_vdd_high | temp=70 | 0.0017289 | 0.0017289 | 1.9938 | 1.9939 | facilitation_open holds; facilitation_open_left holds; facilitation_closed misses (at most 0.3 V) |
-| ff_hot_vdd_low | temp=0 | -0.27359 | -0.27359 | 0.0028751 | 0.0028762 | facilitation_open holds; facilitation_open_left holds; facilitation_closed holds |
-| ff_hot_vdd_low | temp=70 | 0.039981 | 0.039981 | 0.0035833 | 0.0035105 | facilitation_open holds; facilitation_open_left holds; facilitation_closed holds |
-| ss_cold_rc_low | temp=0 | -0.43595 | -0.43595 | 0.0031949 | 0.0031949 | facilitation_open holds; facilitation_open_left holds; facilitation_closed holds |
-| ss_cold_rc_low | temp=70 | 0.056927 | 0.056927 | 0.0038346 | 0.0038344 | facilitation_open holds; facilitation_open_left holds; facilitation_closed holds |
-| ff_hot_rc_high | temp=0 | 0.001324 | 0.001324 | 1.9224 | 1.9936 | facilitation_open holds; facilitation_open_left holds; facilitation_closed misses (at most 0.3 V) |
-| ff_hot_rc_high | temp=70 | 0.0014452 | 0.0014452 | 1.9948 | 1.9948 | facilitation_open holds; facilitation_open_left holds; facilitation_closed misses (at most 0.3 V) |
+| Corner | Point | open_right_mv | open_left_mv | closed_short_v | closed_long_v | close_ms | Rows |
+|---|---|---|---|---|---|---|---|
+| ss_cold_vdd_high | temp=0 | 0.0037811 | 0.0037811 | 0.0036693 | 0.0036693 | 79.392 | facilitation_open holds; facilitation_open_left holds; facilitation_closed holds |
+| ss_cold_vdd_high | temp=70 | 0.0048767 | 0.0048767 | 0.0041594 | 0.0041472 | 78.681 | facilitation_open holds; facilitation_open_left holds; facilitation_closed holds |
+| ff_hot_vdd_low | temp=0 | 0.065673 | 0.065673 | 0.0028812 | 0.0028812 | 61.665 | facilitation_open holds; facilitation_open_left holds; facilitation_closed holds |
+| ff_hot_vdd_low | temp=70 | 0.047967 | 0.047967 | 0.0035833 | 0.0035105 | 61.564 | facilitation_open holds; facilitation_open_left holds; facilitation_closed holds |
+| ss_cold_rc_low | temp=0 | 0.043395 | 0.043395 | 0.0031617 | 0.003161 | 61.95 | facilitation_open holds; facilitation_open_left holds; facilitation_closed holds |
+| ss_cold_rc_low | temp=70 | 0.031137 | 0.031137 | 0.0038348 | 0.0038347 | 62.409 | facilitation_open holds; facilitation_open_left holds; facilitation_closed holds |
+| ff_hot_rc_high | temp=0 | 0.0052113 | 0.0052113 | 0.0032303 | 0.0032303 | 77.924 | facilitation_open holds; facilitation_open_left holds; facilitation_closed holds |
+| ff_hot_rc_high | temp=70 | 0.0063849 | 0.0063849 | 0.0038274 | 0.0037398 | 77.769 | facilitation_open holds; facilitation_open_left holds; facilitation_closed holds |
 
 Rows as `signoff sim` judged them over these runs:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Direction node below VDD after a 0.1 ms trigger 55 ms after the facilitating pulse | at most 200 |  | mV |  |  |  | not measured |
-| The left neighbour's direction node below VDD after its own 0.1 ms pulse 55 ms into this pixel's window | at most 200 |  | mV |  |  |  | not measured |
-| Direction node after a 1 ms trigger 85 ms after the facilitating pulse | at most 0.3 | 1.9948 | V | ff_hot_rc_high temp=70 | 0.0028762 | 1.9948 | missed on the schematic |
+| Direction node below VDD after a 0.1 ms trigger 55 ms after the facilitating pulse | at most 200 | 0.065673 | mV | ff_hot_vdd_low temp=0 | 0.0037811 | 0.065673 | met on the schematic |
+| The left neighbour's direction node below VDD after its own 0.1 ms pulse 55 ms into this pixel's window | at most 200 | 0.065673 | mV | ff_hot_vdd_low temp=0 | 0.0037811 | 0.065673 | met on the schematic |
+| Direction node after a 1 ms trigger 85 ms after the facilitating pulse | at most 0.3 | 0.0041472 | V | ss_cold_vdd_high temp=70 | 0.0028812 | 0.0041472 | met on the schematic |
 
 ## persist
 
@@ -194,20 +194,20 @@ Rows on its figures: persistence (half_ms, 10 to 30 ms).
 |---|---|---|---|
 | ss_cold_vdd_high | direction=-1 temp=0 | 20.488 | persistence holds |
 | ss_cold_vdd_high | direction=-1 temp=70 | 21.776 | persistence holds |
-| ss_cold_vdd_high | direction=1 temp=0 | 20.48 | persistence holds |
-| ss_cold_vdd_high | direction=1 temp=70 | 21.693 | persistence holds |
+| ss_cold_vdd_high | direction=1 temp=0 | 20.484 | persistence holds |
+| ss_cold_vdd_high | direction=1 temp=70 | 21.698 | persistence holds |
 | ff_hot_vdd_low | direction=-1 temp=0 | 12.97 | persistence holds |
 | ff_hot_vdd_low | direction=-1 temp=70 | 13.888 | persistence holds |
-| ff_hot_vdd_low | direction=1 temp=0 | 13.167 | persistence holds |
-| ff_hot_vdd_low | direction=1 temp=70 | 14.007 | persistence holds |
+| ff_hot_vdd_low | direction=1 temp=0 | 13.166 | persistence holds |
+| ff_hot_vdd_low | direction=1 temp=70 | 14.008 | persistence holds |
 | ss_cold_rc_low | direction=-1 temp=0 | 12.305 | persistence holds |
 | ss_cold_rc_low | direction=-1 temp=70 | 13.225 | persistence holds |
-| ss_cold_rc_low | direction=1 temp=0 | 12.501 | persistence holds |
+| ss_cold_rc_low | direction=1 temp=0 | 12.5 | persistence holds |
 | ss_cold_rc_low | direction=1 temp=70 | 13.35 | persistence holds |
 | ff_hot_rc_high | direction=-1 temp=0 | 21.56 | persistence holds |
 | ff_hot_rc_high | direction=-1 temp=70 | 22.821 | persistence holds |
-| ff_hot_rc_high | direction=1 temp=0 | 21.535 | persistence holds |
-| ff_hot_rc_high | direction=1 temp=70 | 22.719 | persistence holds |
+| ff_hot_rc_high | direction=1 temp=0 | 21.541 | persistence holds |
+| ff_hot_rc_high | direction=1 temp=70 | 22.727 | persistence holds |
 
 Rows as `signoff sim` judged them over these runs:
 
@@ -223,54 +223,54 @@ Rows on its figures: output_current (dir_na, 75 to 125 nA).
 
 | Corner | Point | dir_na | shortfall_mv | idle_na | Rows |
 |---|---|---|---|---|---|
-| ss_cold_vdd_high | direction=-1 temp=0 vout=0.6 | 100.9 | 0.0021385 | 2.216e-05 | output_current holds |
-| ss_cold_vdd_high | direction=-1 temp=0 vout=0.9 | 104.64 | 0.0021385 | 1.4945e-05 | output_current holds |
-| ss_cold_vdd_high | direction=-1 temp=0 vout=1.2 | 107.42 | 0.0021385 | 7.7787e-06 | output_current holds |
-| ss_cold_vdd_high | direction=-1 temp=70 vout=0.6 | 101.46 | 0.0022679 | 0.0003745 | output_current holds |
-| ss_cold_vdd_high | direction=-1 temp=70 vout=0.9 | 104.59 | 0.0022679 | 0.00025767 | output_current holds |
-| ss_cold_vdd_high | direction=-1 temp=70 vout=1.2 | 107.29 | 0.0022678 | 0.0001437 | output_current holds |
-| ss_cold_vdd_high | direction=1 temp=0 vout=0.6 | 105.44 | 0.00072483 | 2.216e-05 | output_current holds |
-| ss_cold_vdd_high | direction=1 temp=0 vout=0.9 | 105.06 | 0.00072443 | 1.4945e-05 | output_current holds |
-| ss_cold_vdd_high | direction=1 temp=0 vout=1.2 | 104.59 | 0.00072393 | 7.7787e-06 | output_current holds |
-| ss_cold_vdd_high | direction=1 temp=70 vout=0.6 | 106.72 | 0.00079673 | 0.0003745 | output_current holds |
-| ss_cold_vdd_high | direction=1 temp=70 vout=0.9 | 106.36 | 0.00079633 | 0.00025767 | output_current holds |
-| ss_cold_vdd_high | direction=1 temp=70 vout=1.2 | 105.91 | 0.00079593 | 0.0001437 | output_current holds |
-| ff_hot_vdd_low | direction=-1 temp=0 vout=0.6 | 101.47 | 0.0012538 | 1.7515e-05 | output_current holds |
-| ff_hot_vdd_low | direction=-1 temp=0 vout=0.9 | 104.37 | 0.0012539 | 8.2699e-06 | output_current holds |
-| ff_hot_vdd_low | direction=-1 temp=0 vout=1.2 | 104.4 | 0.0012538 | -9.9107e-07 | output_current holds |
-| ff_hot_vdd_low | direction=-1 temp=70 vout=0.6 | 101.98 | 0.001647 | 0.00053064 | output_current holds |
-| ff_hot_vdd_low | direction=-1 temp=70 vout=0.9 | 104.81 | 0.001647 | 0.00026819 | output_current holds |
-| ff_hot_vdd_low | direction=-1 temp=70 vout=1.2 | 104.99 | 0.001647 | 5.9949e-06 | output_current holds |
-| ff_hot_vdd_low | direction=1 temp=0 vout=0.6 | 101.42 | 0.00082171 | 1.7515e-05 | output_current holds |
-| ff_hot_vdd_low | direction=1 temp=0 vout=0.9 | 100.95 | 0.00082122 | 8.2699e-06 | output_current holds |
-| ff_hot_vdd_low | direction=1 temp=0 vout=1.2 | 100.26 | 0.00082051 | -9.9107e-07 | output_current holds |
-| ff_hot_vdd_low | direction=1 temp=70 vout=0.6 | 103.44 | 0.00089802 | 0.00053064 | output_current holds |
-| ff_hot_vdd_low | direction=1 temp=70 vout=0.9 | 102.98 | 0.00089762 | 0.00026819 | output_current holds |
-| ff_hot_vdd_low | direction=1 temp=70 vout=1.2 | 102.3 | 0.00089692 | 5.9949e-06 | output_current holds |
-| ss_cold_rc_low | direction=-1 temp=0 vout=0.6 | 100.89 | 0.0010912 | 1.3603e-05 | output_current holds |
-| ss_cold_rc_low | direction=-1 temp=0 vout=0.9 | 103.33 | 0.0010912 | 6.4344e-06 | output_current holds |
-| ss_cold_rc_low | direction=-1 temp=0 vout=1.2 | 103.36 | 0.0010912 | -7.3627e-07 | output_current holds |
-| ss_cold_rc_low | direction=-1 temp=70 vout=0.6 | 101.46 | 0.0014155 | 0.00024007 | output_current holds |
-| ss_cold_rc_low | direction=-1 temp=70 vout=0.9 | 104 | 0.0014154 | 0.00012239 | output_current holds |
-| ss_cold_rc_low | direction=-1 temp=70 vout=1.2 | 104.07 | 0.0014155 | 4.7292e-06 | output_current holds |
-| ss_cold_rc_low | direction=1 temp=0 vout=0.6 | 100.51 | 0.00094272 | 1.3603e-05 | output_current holds |
-| ss_cold_rc_low | direction=1 temp=0 vout=0.9 | 100.05 | 0.00094232 | 6.4344e-06 | output_current holds |
-| ss_cold_rc_low | direction=1 temp=0 vout=1.2 | 99.38 | 0.00094162 | -7.3627e-07 | output_current holds |
-| ss_cold_rc_low | direction=1 temp=70 vout=0.6 | 102.6 | 0.0010204 | 0.00024007 | output_current holds |
-| ss_cold_rc_low | direction=1 temp=70 vout=0.9 | 102.15 | 0.0010199 | 0.00012239 | output_current holds |
-| ss_cold_rc_low | direction=1 temp=70 vout=1.2 | 101.48 | 0.0010193 | 4.7292e-06 | output_current holds |
-| ff_hot_rc_high | direction=-1 temp=0 vout=0.6 | 101.47 | 0.0027886 | 2.8474e-05 | output_current holds |
-| ff_hot_rc_high | direction=-1 temp=0 vout=0.9 | 105.29 | 0.0027886 | 1.9196e-05 | output_current holds |
-| ff_hot_rc_high | direction=-1 temp=0 vout=1.2 | 108.5 | 0.0027886 | 1.0002e-05 | output_current holds |
-| ff_hot_rc_high | direction=-1 temp=70 vout=0.6 | 101.98 | 0.0028619 | 0.0008302 | output_current holds |
-| ff_hot_rc_high | direction=-1 temp=70 vout=0.9 | 105.17 | 0.002862 | 0.00056967 | output_current holds |
-| ff_hot_rc_high | direction=-1 temp=70 vout=1.2 | 108.09 | 0.002862 | 0.00031549 | output_current holds |
-| ff_hot_rc_high | direction=1 temp=0 vout=0.6 | 106.45 | 0.00065072 | 2.8474e-05 | output_current holds |
-| ff_hot_rc_high | direction=1 temp=0 vout=0.9 | 106.06 | 0.00065032 | 1.9196e-05 | output_current holds |
-| ff_hot_rc_high | direction=1 temp=0 vout=1.2 | 105.58 | 0.00064991 | 1.0002e-05 | output_current holds |
-| ff_hot_rc_high | direction=1 temp=70 vout=0.6 | 107.64 | 0.00071612 | 0.0008302 | output_current holds |
-| ff_hot_rc_high | direction=1 temp=70 vout=0.9 | 107.27 | 0.00071572 | 0.00056967 | output_current holds |
-| ff_hot_rc_high | direction=1 temp=70 vout=1.2 | 106.82 | 0.00071532 | 0.00031549 | output_current holds |
+| ss_cold_vdd_high | direction=-1 temp=0 vout=0.6 | 100.9 | 0.00046266 | 2.2159e-05 | output_current holds |
+| ss_cold_vdd_high | direction=-1 temp=0 vout=0.9 | 104.64 | 0.00046265 | 1.4945e-05 | output_current holds |
+| ss_cold_vdd_high | direction=-1 temp=0 vout=1.2 | 107.42 | 0.00046266 | 7.7829e-06 | output_current holds |
+| ss_cold_vdd_high | direction=-1 temp=70 vout=0.6 | 101.46 | 0.00049407 | 0.00037451 | output_current holds |
+| ss_cold_vdd_high | direction=-1 temp=70 vout=0.9 | 104.59 | 0.00049408 | 0.00025767 | output_current holds |
+| ss_cold_vdd_high | direction=-1 temp=70 vout=1.2 | 107.29 | 0.00049408 | 0.0001437 | output_current holds |
+| ss_cold_vdd_high | direction=1 temp=0 vout=0.6 | 105.44 | 0.00079731 | 2.2159e-05 | output_current holds |
+| ss_cold_vdd_high | direction=1 temp=0 vout=0.9 | 105.06 | 0.00079691 | 1.4945e-05 | output_current holds |
+| ss_cold_vdd_high | direction=1 temp=0 vout=1.2 | 104.59 | 0.00079642 | 7.7829e-06 | output_current holds |
+| ss_cold_vdd_high | direction=1 temp=70 vout=0.6 | 106.72 | 0.0009068 | 0.00037451 | output_current holds |
+| ss_cold_vdd_high | direction=1 temp=70 vout=0.9 | 106.36 | 0.00090644 | 0.00025767 | output_current holds |
+| ss_cold_vdd_high | direction=1 temp=70 vout=1.2 | 105.91 | 0.000906 | 0.0001437 | output_current holds |
+| ff_hot_vdd_low | direction=-1 temp=0 vout=0.6 | 101.47 | 0.00054644 | 1.75e-05 | output_current holds |
+| ff_hot_vdd_low | direction=-1 temp=0 vout=0.9 | 104.37 | 0.00054634 | 8.2535e-06 | output_current holds |
+| ff_hot_vdd_low | direction=-1 temp=0 vout=1.2 | 104.4 | 0.00054621 | -9.9096e-07 | output_current holds |
+| ff_hot_vdd_low | direction=-1 temp=70 vout=0.6 | 101.98 | 0.00056637 | 0.00053064 | output_current holds |
+| ff_hot_vdd_low | direction=-1 temp=70 vout=0.9 | 104.81 | 0.00056636 | 0.00026819 | output_current holds |
+| ff_hot_vdd_low | direction=-1 temp=70 vout=1.2 | 104.99 | 0.00056636 | 5.995e-06 | output_current holds |
+| ff_hot_vdd_low | direction=1 temp=0 vout=0.6 | 101.42 | 0.0008223 | 1.75e-05 | output_current holds |
+| ff_hot_vdd_low | direction=1 temp=0 vout=0.9 | 100.95 | 0.00082181 | 8.2535e-06 | output_current holds |
+| ff_hot_vdd_low | direction=1 temp=0 vout=1.2 | 100.26 | 0.0008212 | -9.9096e-07 | output_current holds |
+| ff_hot_vdd_low | direction=1 temp=70 vout=0.6 | 103.44 | 0.00093978 | 0.00053064 | output_current holds |
+| ff_hot_vdd_low | direction=1 temp=70 vout=0.9 | 102.98 | 0.00093938 | 0.00026819 | output_current holds |
+| ff_hot_vdd_low | direction=1 temp=70 vout=1.2 | 102.3 | 0.00093868 | 5.995e-06 | output_current holds |
+| ss_cold_rc_low | direction=-1 temp=0 vout=0.6 | 100.89 | 0.00065342 | 1.3603e-05 | output_current holds |
+| ss_cold_rc_low | direction=-1 temp=0 vout=0.9 | 103.33 | 0.00065332 | 6.4344e-06 | output_current holds |
+| ss_cold_rc_low | direction=-1 temp=0 vout=1.2 | 103.36 | 0.00065285 | -7.3691e-07 | output_current holds |
+| ss_cold_rc_low | direction=-1 temp=70 vout=0.6 | 101.46 | 0.00066889 | 0.00024008 | output_current holds |
+| ss_cold_rc_low | direction=-1 temp=70 vout=0.9 | 104 | 0.00066889 | 0.00012239 | output_current holds |
+| ss_cold_rc_low | direction=-1 temp=70 vout=1.2 | 104.07 | 0.00066877 | 4.7273e-06 | output_current holds |
+| ss_cold_rc_low | direction=1 temp=0 vout=0.6 | 100.51 | 0.0009133 | 1.3603e-05 | output_current holds |
+| ss_cold_rc_low | direction=1 temp=0 vout=0.9 | 100.05 | 0.0009129 | 6.4344e-06 | output_current holds |
+| ss_cold_rc_low | direction=1 temp=0 vout=1.2 | 99.38 | 0.00091221 | -7.3691e-07 | output_current holds |
+| ss_cold_rc_low | direction=1 temp=70 vout=0.6 | 102.6 | 0.0010121 | 0.00024008 | output_current holds |
+| ss_cold_rc_low | direction=1 temp=70 vout=0.9 | 102.15 | 0.0010116 | 0.00012239 | output_current holds |
+| ss_cold_rc_low | direction=1 temp=70 vout=1.2 | 101.48 | 0.001011 | 4.7273e-06 | output_current holds |
+| ff_hot_rc_high | direction=-1 temp=0 vout=0.6 | 101.47 | 0.00039554 | 2.8474e-05 | output_current holds |
+| ff_hot_rc_high | direction=-1 temp=0 vout=0.9 | 105.29 | 0.00039555 | 1.9235e-05 | output_current holds |
+| ff_hot_rc_high | direction=-1 temp=0 vout=1.2 | 108.5 | 0.00039556 | 1.0041e-05 | output_current holds |
+| ff_hot_rc_high | direction=-1 temp=70 vout=0.6 | 101.98 | 0.00042625 | 0.0008302 | output_current holds |
+| ff_hot_rc_high | direction=-1 temp=70 vout=0.9 | 105.17 | 0.00042625 | 0.00056967 | output_current holds |
+| ff_hot_rc_high | direction=-1 temp=70 vout=1.2 | 108.09 | 0.00042625 | 0.00031549 | output_current holds |
+| ff_hot_rc_high | direction=1 temp=0 vout=0.6 | 106.45 | 0.000739 | 2.8474e-05 | output_current holds |
+| ff_hot_rc_high | direction=1 temp=0 vout=0.9 | 106.06 | 0.0007386 | 1.9235e-05 | output_current holds |
+| ff_hot_rc_high | direction=1 temp=0 vout=1.2 | 105.58 | 0.00073814 | 1.0041e-05 | output_current holds |
+| ff_hot_rc_high | direction=1 temp=70 vout=0.6 | 107.64 | 0.00085188 | 0.0008302 | output_current holds |
+| ff_hot_rc_high | direction=1 temp=70 vout=0.9 | 107.27 | 0.00085149 | 0.00056967 | output_current holds |
+| ff_hot_rc_high | direction=1 temp=70 vout=1.2 | 106.82 | 0.00085108 | 0.00031549 | output_current holds |
 
 Rows as `signoff sim` judged them over these runs:
 
@@ -286,16 +286,16 @@ Rows on its figures: power (mean_uw, at most 0.7 uW).
 
 | Corner | Point | mean_uw | Rows |
 |---|---|---|---|
-| ss_cold_vdd_high |  | 0.033809 | power holds |
-| ff_hot_vdd_low |  | 0.071758 | power holds |
-| ss_cold_rc_low |  | 0.027495 | power holds |
-| ff_hot_rc_high |  | 0.14538 | power holds |
+| ss_cold_vdd_high |  | 0.043081 | power holds |
+| ff_hot_vdd_low |  | 0.067083 | power holds |
+| ss_cold_rc_low |  | 0.035209 | power holds |
+| ff_hot_rc_high |  | 0.11975 | power holds |
 
 Rows as `signoff sim` judged them over these runs:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Mean power of one pixel with its own bias references at 100 pA steady light | at most 0.7 | 0.14538 | uW | ff_hot_rc_high | 0.027495 | 0.14538 | met on the schematic |
+| Mean power of one pixel with its own bias references at 100 pA steady light | at most 0.7 | 0.11975 | uW | ff_hot_rc_high | 0.035209 | 0.11975 | met on the schematic |
 
 ## row_function
 
@@ -305,18 +305,18 @@ Rows on its figures: function_typical (dir_na, at least 50 nA); function_corners
 
 | Corner | Point | dir_na | peak_na | pulses_a | pulses_b | pulses_c | latency_ms | latency_spread_ms | Rows |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_vdd_high | direction=-1 | 104.45 | 104.64 | 0 | 1 | 1 | 0.415, 0.41478 | 0.00021645 | function_typical holds; function_corners holds |
-| ss_cold_vdd_high | direction=1 | 104.67 | 105.06 | 1 | 1 | 1 | 0.415, 0.415 | 3.0312e-06 | function_typical holds; function_corners holds |
-| ff_hot_vdd_low | direction=-1 | 102.09 | 104.97 | 0 | 1 | 1 | 0.295, 0.295 | 9.7515e-10 | function_typical holds; function_corners holds |
-| ff_hot_vdd_low | direction=1 | 101.86 | 102.98 | 1 | 1 | 1 | 0.295, 0.295 | 9.7281e-08 | function_typical holds; function_corners holds |
-| ss_cold_rc_low | direction=-1 | 99.858 | 103.8 | 0 | 1 | 1 | 0.365, 0.36479 | 0.00021654 | function_typical holds; function_corners holds |
-| ss_cold_rc_low | direction=1 | 99.446 | 100.03 | 1 | 1 | 1 | 0.36301, 0.36501 | 0.0020062 | function_typical holds; function_corners holds |
-| ff_hot_rc_high | direction=-1 | 105.14 | 105.17 | 0 | 1 | 1 | 0.34675, 0.33731 | 0.0094429 | function_typical holds; function_corners holds |
-| ff_hot_rc_high | direction=1 | 106.46 | 107.28 | 1 | 1 | 1 | 0.34675, 0.34271 | 0.0040383 | function_typical holds; function_corners holds |
+| ss_cold_vdd_high | direction=-1 | 104.44 | 104.64 | 0 | 1 | 1 | 0.31702, 0.31478 | 0.002237 | function_typical holds; function_corners holds |
+| ss_cold_vdd_high | direction=1 | 104.68 | 105.06 | 1 | 1 | 1 | 0.31416, 0.3211 | 0.0069445 | function_typical holds; function_corners holds |
+| ff_hot_vdd_low | direction=-1 | 102.13 | 104.98 | 0 | 1 | 1 | 0.265, 0.26478 | 0.00021869 | function_typical holds; function_corners holds |
+| ff_hot_vdd_low | direction=1 | 101.85 | 102.98 | 1 | 1 | 1 | 0.25783, 0.25818 | 0.00034479 | function_typical holds; function_corners holds |
+| ss_cold_rc_low | direction=-1 | 99.748 | 103.69 | 0 | 1 | 1 | 0.255, 0.255 | 1.8488e-09 | function_typical holds; function_corners holds |
+| ss_cold_rc_low | direction=1 | 99.388 | 100.03 | 1 | 1 | 1 | 0.25776, 0.255 | 0.0027599 | function_typical holds; function_corners holds |
+| ff_hot_rc_high | direction=-1 | 105.14 | 105.17 | 0 | 1 | 1 | 0.325, 0.325 | 3.0857e-08 | function_typical holds; function_corners holds |
+| ff_hot_rc_high | direction=1 | 106.52 | 107.28 | 1 | 1 | 1 | 0.32677, 0.325 | 0.0017736 | function_typical holds; function_corners holds |
 
 Rows as `signoff sim` judged them over these runs:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Middle pixel output in the edge direction, 74% edge at 10 ms transit, 1 nA background | at least 50 | 99.446 | nA | ss_cold_rc_low direction=1 | 99.446 | 106.46 | met on the schematic |
-| Middle pixel output in the edge direction, 74% edge at 10 ms transit, 1 nA background | at least 50 | 99.446 | nA | ss_cold_rc_low direction=1 | 99.446 | 106.46 | met on the schematic |
+| Middle pixel output in the edge direction, 74% edge at 10 ms transit, 1 nA background | at least 50 | 99.388 | nA | ss_cold_rc_low direction=1 | 99.388 | 106.52 | met on the schematic |
+| Middle pixel output in the edge direction, 74% edge at 10 ms transit, 1 nA background | at least 50 | 99.388 | nA | ss_cold_rc_low direction=1 | 99.388 | 106.52 | met on the schematic |
