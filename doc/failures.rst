@@ -187,8 +187,43 @@ Persistence read from the charging spike
    the peak, and persistence read about 1e-5 ms. The held level is now the
    largest 0.5 ms mean after the output has settled.
 
+Clamp drop growing with the supply
+   At the crossed corners the facilitation window closed 88 to 93 ms after
+   the pulse at 1.98 V with high capacitance (facilitation_closed missed,
+   1.99 V) and 57 to 62 ms at 1.62 V with low capacitance. The clamp's drop
+   was 1.555 V at 1.62 V and 1.747 V at 1.98 V, because the discharge
+   current grew with VDD and the nFET diode's body effect with its source
+   voltage. The locked corners pair high supply with low capacitance, so
+   there the two effects cancelled. The discharge is now limited to 30 nA by
+   three nb_out units, and the nFET diode sits in its own p-well tied to its
+   source. The window closes 61.6 to 79.4 ms after the pulse at all seven
+   corners (doc/crossed_corners.md).
+
+Two pFET clamp diodes
+   Two pFET diodes, each with its n-well on its source, made the window
+   independent of VDD, but their drop fell by about 4.5 mV/K against about
+   2 mV/K for the threshold of xsense, so the window was 20% shorter at 70 C
+   (68 against 54 ms at tt). Higher current density lowers the temperature
+   coefficient, but two pFET drops then exceed the 1.6 V of headroom at
+   1.62 V. An svt and an lvt pFET diode fit the headroom, but the lvt
+   spread of about 90 mV made the window 22% longer at ss than at ff.
+
+Discharge of one or two units
+   10 nA needs 0.13 ms to take 1 pF down by 1.5 V, longer than the shortest
+   pulse, and 20 nA reached the clamp only just within 0.1 ms at high
+   capacitance. Three units reach it in 80 us.
+
 Row
 ---
+
+One-shot through a 50 us step
+   After the FTC change, sign_50ms at ff_hot (rightward, 100 pA, falling)
+   printed two pulses for pixel B and row_function at ff_hot two for pixel
+   A. Within one 50 us step of the solver the Schmitt trigger half flipped
+   and recovered, and the pulse gate's inner node reached 4.4 V, which no
+   circuit can do. With the longest step at 40, 20 or 10 us the same decks
+   give one pulse. The row benches now take steps of at most 20 us, which
+   doubled a sign_50ms run (16 to 33 s).
 
 Operating point of the row at ss_cold
    With gmin at 1e-15 S, the row's operating point at ss_cold and a 2.6 nA

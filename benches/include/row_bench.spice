@@ -33,7 +33,7 @@ xsense_c iout_c 0 sense vout={vout}
 .csparam window_stop={settle + 5m}
 .csparam stop={max(length, bar < 1 ? max(cross_a, cross_c) + bar + 15m : settle + 5.01m)}
 .csparam step={min(transit/500, 10u)}
-.csparam most={min(transit/50, 50u)}
+.csparam most={min(transit/50, 20u)}
 .csparam edge_a={cross_a}
 .csparam edge_b={cross_b}
 .csparam edge_c={cross_c}
