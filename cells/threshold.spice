@@ -28,18 +28,20 @@ xleak hold nb_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps
 * free is the armed state and the pulse timer at once. A full hold node drains it through a 0.3 nA limit, which
 * sets the pulse width, and the 34 pA load brings it back up once the hold node has leaked below the trip point.
 * The drain must stay limited: a strong one empties free within one 40 us step, before the hold node is full.
-xfree free vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 45 fF, about 0.18 ms from VDD to the lower trip point
+xfree free vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, with the gates about 0.25 ms from VDD to the lower trip point
 xsense free hold limit vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ hold-off trip point near 0.4 V
 xlimit limit nb_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=10 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ ten hold-leak units, 0.3 nA
 xload free pb_thr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 m=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ two threshold units, 34 pA
 
 * SCHMITT TRIGGER
-* About 0.45 V of hysteresis, far above the 50 mV ripple, so the slow ramps of free cross it once.
-xstp1 st_p free vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ twice the nFETs, trips near 0.7 V falling
-xstp2 blank free st_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ as xstp1
+* About 0.6 V of hysteresis, far above the 50 mV ripple, so the slow ramps of free cross it once. The long xstn1
+* keeps the crowbar current under 6 uA while free crawls up through the upper trip point for about 1 ms at the
+* release. The pull-up side stays short, so blank follows VDD at power-up and the stage starts blanked.
+xstp1 st_p free vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ twice the nFETs, trips near 0.65 V falling
+xstp2 blank free st_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26 $ twice the nFETs
 xstn2 blank free st_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum size logic
-xstn1 st_n free vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum size logic
-xstfn vdd blank st_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ feedback, trips near 1.2 V rising
+xstn1 st_n free vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ long, limits the crowbar current, its 27 fF gate is part of the timer
+xstfn vdd blank st_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ feedback, trips near 1.25 V rising at 1.62 V
 xstfp vss blank st_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ feedback
 xarmp armed blank vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum size logic
 xarmn armed blank vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ minimum size logic

@@ -137,7 +137,11 @@ and supply-ripple benches, the CI log of a clean clone and the row's waveforms
 at tt, with short ngspice runs to time the ripple. The plan's changes that
 followed (flicker on one core, the classic detector as a bench reference, the
 drawn core's configurations) were read once more by one reader who worked
-cases by hand. No requirement or locked limit was eased.
+cases by hand (cases 13 to 19). The changed core (the leaner one-shot, the
+shared differentiator bias lines, flicker on one core) was then read by one
+more reader who had no part in it and had only the specification and the
+changed design, and who showed each finding with a hand calculation or a short
+ngspice run (cases 20 to 23). No requirement or locked limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +221,49 @@ cases by hand. No requirement or locked limit was eased.
        layout, and cvb moves into the benches that use the differentiator on
        its own.
      - ``lvs`` and the power row of ``signoff/pixel.toml``
+   * - 20
+     - With the leaner one-shot the mismatch draws fell on other devices, and
+       3 of the 80 mc_edge runs gave no pulse on a rising 74% edge at 50 ms
+       transit: the rising edge's peak cleared the 26 pA threshold by about
+       2 sigma of the core's mismatch (vdif sigma 5.8 mV, about 17% in
+       current).
+     - high
+     - The threshold reference went from 260 to 170 pA (17 pA a core), which
+       puts the trip point between the edge and flicker peaks. The mismatch
+       benches print each sample's margin.
+     - ``mismatch_fires``, ``mismatch_silent`` (edge_margin and
+       flicker_margin of ``mc_edge`` and ``mc_flicker``)
+   * - 21
+     - A rising 74% edge at 50 ms transit and 100 pA was missed at 70 C below
+       1.98 V (tt and ff at 1.62 V, ff at 1.8 V): the rectifier's standing
+       current now comes from a fixed reference on nb_rect, which does not
+       rise with temperature as the per-core feed did, and the peak fell to
+       25.2 pA against the 26 pA threshold.
+     - high
+     - The 17 pA threshold of case 20 covers it (99.8 nA at ff, 1.62 V,
+       70 C). The locked corners never pair heat with a low supply, so a
+       project row holds that crossing.
+     - ``sign_50ms_hot_low_supply``
+   * - 22
+     - At the end of each hold-off the timer node crawls through the Schmitt
+       trigger's upper trip point at about 0.6 V/ms, and the minimum-length
+       stack carried up to 49 uA at tt and 88 uA at ff_hot for about 1 ms:
+       20 to 51 nC a hold-off cycle, against 1.6 to 5.9 nC before, so 20
+       events a second would cost the whole 0.7 uW. The power bench, in
+       steady light, could not see it.
+     - medium
+     - The Schmitt trigger's outer nFET is long (l=8), which limits that
+       current to under 6 uA: 3.0 nC a cycle at tt and 8.7 nC at ff_hot in
+       the reader's deck. The pull-up side stays short, because a long one
+       let blank lag VDD at power-up and fired every pixel once during the
+       supply ramp (startup_quiet, ff_hot).
+     - review_runs deck of the reader (supply charge of one hold-off cycle),
+       ``startup_quiet``
+   * - 23
+     - The records that signoff/pending cited for the supply-ripple rows were
+       made before the one-shot and the bias lines changed.
+     - low
+     - The supply-ripple benches run in CI on the changed core, and their rows
+       left signoff/pending.
+     - ``sign_2ms``, ``flicker_no_pulse``, ``flicker_iout``, ``pulse_latency``,
+       ``latency_spread``

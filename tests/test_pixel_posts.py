@@ -179,3 +179,40 @@ def test_mc_latency_fails_without_the_crossing_time(tmp_path):
     (folder / "meta.txt").write_text(f"supply {VDD}\n")
     code, figures, error = run_post("mc_latency", folder)
     assert code == 1 and not figures and "edge" in error
+
+
+# HOLD-OFF CHARGE
+def holdoff_run(folder, rest=1e-12, event=3e-9, pulses=((1.05e-3, 1.3e-3),), rearm=12e-3):
+    # Resting current all along, and the cycle's charge spread evenly over 1 to 13 ms
+    time = np.arange(0, 20e-3 + 5e-7, 1e-6)
+    charge = rest * time + event * np.clip((time - 1e-3) / 12e-3, 0, 1)
+    armed = np.where((time > 1.05e-3) & (time < rearm), 0.0, VDD)
+    columns = {"time": time, "charge": charge, "v(pulse)": logic(time, pulses), "v(xthr.armed)": armed}
+    return write_table(folder, columns, {"supply": VDD})
+
+
+@pytest.mark.parametrize("rest", [1e-12, 50e-12])
+def test_holdoff_charge_takes_the_rest_away(tmp_path, rest):
+    code, figures, _ = run_post("holdoff_charge", holdoff_run(tmp_path / "run", rest=rest))
+    assert code == 0
+    assert figures["cycle_nc"] == [pytest.approx(3, rel=1e-3)]
+    assert figures["rearm_ms"] == [pytest.approx(12, abs=0.01)]
+
+
+def test_holdoff_charge_needs_exactly_one_pulse(tmp_path):
+    folder = holdoff_run(tmp_path / "run", pulses=((1.05e-3, 1.3e-3), (5e-3, 5.2e-3)))
+    code, figures, error = run_post("holdoff_charge", folder)
+    assert code == 1 and not figures and "2 pulses" in error
+
+
+def test_holdoff_charge_fails_when_the_stage_never_rearms(tmp_path):
+    code, figures, error = run_post("holdoff_charge", holdoff_run(tmp_path / "run", rearm=1.0))
+    assert code == 1 and not figures
+
+
+def test_holdoff_charge_fails_without_the_charge(tmp_path):
+    folder = holdoff_run(tmp_path / "run")
+    time = np.arange(0, 20e-3, 1e-5)
+    write_table(folder, {"time": time, "v(pulse)": 0 * time}, {"supply": VDD})
+    code, figures, error = run_post("holdoff_charge", folder)
+    assert code == 1 and not figures and "charge" in error
