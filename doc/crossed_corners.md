@@ -140,22 +140,22 @@ Rows on its figures: mismatch_latency_spread (latency_ms, at most 0.0707 ms); mi
 
 | Corner | Point | pulses | latency_ms | width_ms | vdif_peak_mv | Rows |
 |---|---|---|---|---|---|---|
-| ss_cold_vdd_high | ibg=100p polarity=-1.0 | 1 | 0.3705 | 0.25983 | 386.05 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ss_cold_vdd_high | ibg=100p polarity=1.0 | 1 | 0.5195 | 0.26295 | 359.54 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ss_cold_vdd_high | ibg=10n polarity=-1.0 | 1 | 0.29867 | 0.26183 | 385.19 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ss_cold_vdd_high | ibg=10n polarity=1.0 | 1 | 0.4545 | 0.263 | 367.47 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ff_hot_vdd_low | ibg=100p polarity=-1.0 | 1 | 0.3915 | 0.165 | 221.59 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ff_hot_vdd_low | ibg=100p polarity=1.0 | 1 | 0.54094 | 0.16356 | 196.5 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ff_hot_vdd_low | ibg=10n polarity=-1.0 | 1 | 0.27867 | 0.16383 | 245.06 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ff_hot_vdd_low | ibg=10n polarity=1.0 | 1 | 0.4205 | 0.16505 | 221.79 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ss_cold_rc_low | ibg=100p polarity=-1.0 | 1 | 0.3305 | 0.162 | 385.93 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ss_cold_rc_low | ibg=100p polarity=1.0 | 1 | 0.4585 | 0.16041 | 357.29 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ss_cold_rc_low | ibg=10n polarity=-1.0 | 1 | 0.2605 | 0.159 | 385.28 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ss_cold_rc_low | ibg=10n polarity=1.0 | 1 | 0.3955 | 0.161 | 364.94 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ff_hot_rc_high | ibg=100p polarity=-1.0 | 1 | 0.4415 | 0.264 | 220.83 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ff_hot_rc_high | ibg=100p polarity=1.0 | 1 | 0.6105 | 0.262 | 198.56 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ff_hot_rc_high | ibg=10n polarity=-1.0 | 1 | 0.32037 | 0.26013 | 245.03 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
-| ff_hot_rc_high | ibg=10n polarity=1.0 | 1 | 0.4835 | 0.264 | 223.77 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ss_cold_vdd_high | ibg=100p polarity=-1.0 | 1 | 0.3705 | 0.25529 | 386.06 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ss_cold_vdd_high | ibg=100p polarity=1.0 | 1 | 0.51867 | 0.25178 | 359.54 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ss_cold_vdd_high | ibg=10n polarity=-1.0 | 1 | 0.2985 | 0.255 | 385.19 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ss_cold_vdd_high | ibg=10n polarity=1.0 | 1 | 0.45367 | 0.25383 | 367.47 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ff_hot_vdd_low | ibg=100p polarity=-1.0 | 1 | 0.39172 | 0.16878 | 221.59 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ff_hot_vdd_low | ibg=100p polarity=1.0 | 1 | 0.5425 | 0.167 | 196.5 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ff_hot_vdd_low | ibg=10n polarity=-1.0 | 1 | 0.2795 | 0.16798 | 245.06 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ff_hot_vdd_low | ibg=10n polarity=1.0 | 1 | 0.4205 | 0.164 | 221.79 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ss_cold_rc_low | ibg=100p polarity=-1.0 | 1 | 0.3305 | 0.17882 | 385.93 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ss_cold_rc_low | ibg=100p polarity=1.0 | 1 | 0.4585 | 0.17654 | 357.29 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ss_cold_rc_low | ibg=10n polarity=-1.0 | 1 | 0.2605 | 0.178 | 385.27 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ss_cold_rc_low | ibg=10n polarity=1.0 | 1 | 0.3955 | 0.177 | 364.94 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ff_hot_rc_high | ibg=100p polarity=-1.0 | 1 | 0.4415 | 0.23135 | 220.83 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ff_hot_rc_high | ibg=100p polarity=1.0 | 1 | 0.6105 | 0.23087 | 198.56 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ff_hot_rc_high | ibg=10n polarity=-1.0 | 1 | 0.3205 | 0.231 | 245.03 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
+| ff_hot_rc_high | ibg=10n polarity=1.0 | 1 | 0.48367 | 0.23083 | 223.77 | mismatch_latency_spread not judged (the row limits the sigma of its mismatch samples); mismatch_pulse_width holds |
 
 `signoff sim` judged no row in these runs.
 
@@ -305,18 +305,18 @@ Rows on its figures: function_typical (dir_na, at least 50 nA); function_corners
 
 | Corner | Point | dir_na | peak_na | pulses_a | pulses_b | pulses_c | latency_ms | latency_spread_ms | Rows |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_vdd_high | direction=-1 | 104.44 | 104.64 | 0 | 1 | 1 | 0.31702, 0.31478 | 0.002237 | function_typical holds; function_corners holds |
-| ss_cold_vdd_high | direction=1 | 104.68 | 105.06 | 1 | 1 | 1 | 0.31416, 0.3211 | 0.0069445 | function_typical holds; function_corners holds |
-| ff_hot_vdd_low | direction=-1 | 102.13 | 104.98 | 0 | 1 | 1 | 0.265, 0.26478 | 0.00021869 | function_typical holds; function_corners holds |
-| ff_hot_vdd_low | direction=1 | 101.85 | 102.98 | 1 | 1 | 1 | 0.25783, 0.25818 | 0.00034479 | function_typical holds; function_corners holds |
-| ss_cold_rc_low | direction=-1 | 99.748 | 103.69 | 0 | 1 | 1 | 0.255, 0.255 | 1.8488e-09 | function_typical holds; function_corners holds |
-| ss_cold_rc_low | direction=1 | 99.388 | 100.03 | 1 | 1 | 1 | 0.25776, 0.255 | 0.0027599 | function_typical holds; function_corners holds |
-| ff_hot_rc_high | direction=-1 | 105.14 | 105.17 | 0 | 1 | 1 | 0.325, 0.325 | 3.0857e-08 | function_typical holds; function_corners holds |
-| ff_hot_rc_high | direction=1 | 106.52 | 107.28 | 1 | 1 | 1 | 0.32677, 0.325 | 0.0017736 | function_typical holds; function_corners holds |
+| ss_cold_vdd_high | direction=-1 | 104.44 | 104.64 | 0 | 1 | 1 | 0.325, 0.325 | 5.227e-11 | function_typical holds; function_corners holds |
+| ss_cold_vdd_high | direction=1 | 104.67 | 105.06 | 1 | 1 | 1 | 0.325, 0.325 | 5.9824e-10 | function_typical holds; function_corners holds |
+| ff_hot_vdd_low | direction=-1 | 102.13 | 104.99 | 0 | 1 | 1 | 0.265, 0.265 | 2.7248e-08 | function_typical holds; function_corners holds |
+| ff_hot_vdd_low | direction=1 | 101.89 | 102.98 | 1 | 1 | 1 | 0.265, 0.265 | 1.2584e-09 | function_typical holds; function_corners holds |
+| ss_cold_rc_low | direction=-1 | 99.801 | 103.75 | 0 | 1 | 1 | 0.255, 0.255 | 2.2482e-09 | function_typical holds; function_corners holds |
+| ss_cold_rc_low | direction=1 | 99.398 | 100.03 | 1 | 1 | 1 | 0.255, 0.255 | 6.7623e-10 | function_typical holds; function_corners holds |
+| ff_hot_rc_high | direction=-1 | 105.14 | 105.17 | 0 | 1 | 1 | 0.335, 0.325 | 0.01 | function_typical holds; function_corners holds |
+| ff_hot_rc_high | direction=1 | 106.5 | 107.28 | 1 | 1 | 1 | 0.335, 0.335 | 7.3905e-08 | function_typical holds; function_corners holds |
 
 Rows as `signoff sim` judged them over these runs:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Middle pixel output in the edge direction, 74% edge at 10 ms transit, 1 nA background | at least 50 | 99.388 | nA | ss_cold_rc_low direction=1 | 99.388 | 106.52 | met on the schematic |
-| Middle pixel output in the edge direction, 74% edge at 10 ms transit, 1 nA background | at least 50 | 99.388 | nA | ss_cold_rc_low direction=1 | 99.388 | 106.52 | met on the schematic |
+| Middle pixel output in the edge direction, 74% edge at 10 ms transit, 1 nA background | at least 50 | 99.398 | nA | ss_cold_rc_low direction=1 | 99.398 | 106.5 | met on the schematic |
+| Middle pixel output in the edge direction, 74% edge at 10 ms transit, 1 nA background | at least 50 | 99.398 | nA | ss_cold_rc_low direction=1 | 99.398 | 106.5 | met on the schematic |
