@@ -237,21 +237,20 @@ Simulation
 ----------
 
 Run time of the supply-ripple benches
-   A full sign-off run needed about 19 core-hours, against the plan's 270 to
-   360 CPU minutes, and did not end within CI's 120 minutes on 8 cores. With
-   one run a core, the 24 runs of sign_2ms (about 27 minutes each, 8.3 ms of
-   ripple) and the 6 of flicker (64 to 90 minutes, 20 ms of ripple) took about
-   90% of it.
-   ngspice lands on the four corners of every 1 us ripple cycle and restarts
-   its step at a tenth of the last one after each, so it takes about 32
-   timepoints a microsecond, at 2.8 Newton iterations each, for the row's 269
-   transistors: about 190 s a millisecond of ripple, one run a core. A square built
-   as a behavioural source, with no breakpoints, ran in 4 timepoints a cycle
-   but put no point on any edge, so the 2 ns edges were not simulated. XSPICE's
-   square model took as many steps as the pulse source. The two benches now
-   run in ``make ripple`` (``benches/ripple.toml``), which records every point
-   and corner in ``doc/ripple/``, and their rows stay open. CI runs the sign_2ms
-   deck at the point that was worst in the sweep (row ``ripple_sign_check``).
+   A full sign-off run of the first row needed about 19 core-hours, against
+   the plan's 270 to 360 CPU minutes, and did not end within CI's 120
+   minutes on 8 cores. With one run a core, the 24 runs of sign_2ms (about
+   27 minutes each, 8.3 ms of ripple) and the 6 of flicker (64 to 90
+   minutes, 20 ms of ripple, on the row) took about 90% of it. A ripple
+   cycle costs about 30 timepoints and each timepoint the whole circuit's
+   device evaluation. A square built as a behavioural source, with no
+   breakpoints, ran in 4 timepoints a cycle but put no point on any edge, so
+   the 2 ns edges were not simulated, and XSPICE's square model took as many
+   steps as the pulse source. Eight ss_cold sign_2ms runs side by side took
+   2,022 s, against 20 to 21 minutes for one run alone. Flicker now runs on
+   one core with its bias block, the one-shot has 26 instead of 36 MOSFETs
+   and the differentiator's bias devices moved into the bias block: the same
+   wave took 966 s, and the whole CI run 56 minutes.
 
 Device bypass
    ngspice's device bypass made the ripple benches 1.3 times faster over a
