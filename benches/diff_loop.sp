@@ -15,6 +15,7 @@ xbias vdd 0 pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak n
 xlight pd 0 light ibg={ibg} polarity=0
 xpr vdd 0 pd vpr vfb vfb pb_pr nb_cas photoreceptor
 xdiff vdd 0 vpr vdif vo vg pb_diff nb_diff nb_rect differentiator
+cvb xdiff.vb 0 10f $ estimated wire load of the rectifier node
 * The threshold amplifier and inverters load vdif. At the threshold current the whole stage would sit at its trip
 * point, where the hold-off latch leaves the operating point without a unique solution.
 xthr vdd 0 vdif hit hit_n pb_thr threshold_core

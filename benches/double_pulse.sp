@@ -35,6 +35,7 @@ cpulse_n pulse_n 0 30f $ estimated load of the FTC charge switches and the trig_
 xlight pd 0 light ibg={ibg} polarity={polarity} cross={cross} ramp={ramp}
 xpr vdd 0 pd vpr vfb vfb pb_pr nb_cas photoreceptor
 xdiff vdd 0 vpr vdif vo vo pb_diff nb_diff nb_rect differentiator
+cvb xdiff.vb 0 10f $ estimated wire load of the rectifier node
 xmerged_stage vdd 0 vdif merged merged_n pb_thr threshold_core
 cvpr vpr 0 5f $ estimated wire load
 cvdif vdif 0 5f $ estimated wire load

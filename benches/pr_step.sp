@@ -16,6 +16,7 @@ xlight pd 0 light ibg={ibg} polarity=0
 istep pd 0 pwl(0 0 {up} 0 {up + edge} {ibg * step} {down} {ibg * step} {down + edge} 0)
 xpr vdd 0 pd vpr vfb vfb pb_pr nb_cas photoreceptor
 xdiff vdd 0 vpr vdif vo vo pb_diff nb_diff nb_rect differentiator
+cvb xdiff.vb 0 10f $ estimated wire load of the rectifier node
 cvpr vpr 0 5f $ estimated wire load
 cvdif vdif 0 10f $ estimated wire load, runs to the threshold stage
 

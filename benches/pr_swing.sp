@@ -13,6 +13,7 @@ xbias vdd 0 pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak n
 xlight pd 0 light ibg={ibg} polarity={polarity} cross={cross} ramp={ramp}
 xpr vdd 0 pd vpr vfb vfb pb_pr nb_cas photoreceptor
 xdiff vdd 0 vpr vdif vo vo pb_diff nb_diff nb_rect differentiator
+cvb xdiff.vb 0 10f $ estimated wire load of the rectifier node
 cvpr vpr 0 5f $ estimated wire load
 cvdif vdif 0 10f $ estimated wire load, runs to the threshold stage
 

@@ -21,7 +21,6 @@ xsink vc nb_diff vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58
 * nb_rect holds xfall's gate two gate-source drops above vss, so xrise and xfall share a standing current of about
 * 5 pA. A smaller one widens the swing of vb before either side reaches the threshold current, and so the latency.
 xcap vb vc sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.97 pF, a 20 pA threshold at 21 V/s on vpr
-cvb vb vss 10f $ estimated wire load
 
 * RECTIFIER
 xrise vb vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ takes the rising-edge current, small gates keep the parasitic on vb low
