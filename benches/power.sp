@@ -1,7 +1,9 @@
 Mean power of one core with its own bias references at 100 pA steady light
 .param polarity=0 ibg=100p vout=0.9
-.param cross=1 ramp=1m flicker=0 ripple=1e3 read=1e3
+.param cross=1 ramp=1m flicker=0 ripple=1e3
 .include include/pixel_bench.spice
+.include ../cells/pixel.spice
+xpixel vdd 0 pd fac trig vdd vdd iout pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out pixel
 
 .csparam window_start=5m
 .csparam window_stop=20m

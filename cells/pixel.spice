@@ -4,20 +4,12 @@
 
 * SIGNAL CHAIN
 * Both feedback loops are closed here, by the nets vfb and vo, so that their benches can break them at a gate.
+* This is the drawn core, so it holds no ideal element. The mismatch benches add the estimated wire loads
+* (benches/include/core.spice).
 xpr vdd vss pd vpr vfb vfb pb_pr nb_cas photoreceptor
 xdiff vdd vss vpr vdif vo vo pb_diff nb_diff nb_rect differentiator
 xthr vdd vss vdif pulse trig_out pb_thr nb_hold threshold
 xftc vdd vss pulse trig_out fac_in trig_in fac_out vleft vright pb_fac nb_leak nb_out ftc
 xota vdd vss vright vleft iout nb_out output_ota
-
-* WIRES
-cvpr vpr vss 5f $ estimated wire load
-cvdif vdif vss 5f $ estimated wire load
-cpulse pulse vss 5f $ estimated wire load
-ctrig trig_out vss 15f $ estimated wire load, runs to the left neighbour
-cfac fac_out vss 15f $ estimated wire load, runs to the left neighbour
-cleft vleft vss 3f $ estimated wire load
-cright vright vss 3f $ estimated wire load
-ciout iout vss 10f $ estimated wire load
 
 .ends
