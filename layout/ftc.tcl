@@ -135,52 +135,54 @@ proc ftc_draw {} {
     set ftc_devices [dict create]
     set saved_snap [snap]
     set width 59.6
-    set height 26.0
+    set height 25.2
+    set rail [expr {$height - 0.8}]
     set left 0.15
     set right [expr {$width - 0.15}]
 
     # RAILS AND WELLS
     ftc_rect m1 0 0 $width 0.8
-    ftc_rect m1 0 [expr {$height - 0.8}] $width $height
+    ftc_rect m1 0 $rail $width $height
     ftc_box 0.8 0.315 [expr {$width - 0.8}] 0.485
     sky130::subconn_draw
     ftc_box 0.8 0.315 [expr {$width - 0.8}] 0.485
     sky130::mcon_draw
-    ftc_rect nwell 0.7 15.0 [expr {$width - 0.7}] $height
-    ftc_rect nsc 1.0 25.415 [expr {$width - 1.0}] 25.585
-    ftc_rect li 0.92 25.415 [expr {$width - 0.92}] 25.585
-    ftc_rect nsd 0.88 25.295 [expr {$width - 0.88}] 25.705
-    ftc_box 1.0 25.415 [expr {$width - 1.0}] 25.585
+    ftc_rect nwell 0.7 14.2 [expr {$width - 0.7}] $height
+    ftc_rect nsc 1.0 24.615 [expr {$width - 1.0}] 24.785
+    ftc_rect li 0.92 24.615 [expr {$width - 0.92}] 24.785
+    ftc_rect nsd 0.88 24.495 [expr {$width - 0.88}] 24.905
+    ftc_box 1.0 24.615 [expr {$width - 1.0}] 24.785
     sky130::mcon_draw
 
     # Isolated p-well of the clamp diode
     # The hole is the deep n-well shrunk by 1.03 um, and the vdd n-well around it reaches past the deep n-well.
-    ftc_rect dnwell 11.47 19.97 19.78 24.53
-    ftc_box 12.5 21.0 18.75 23.5
+    ftc_rect dnwell 11.47 14.6 19.78 19.16
+    ftc_box 12.5 15.63 18.75 18.13
     erase nwell
 
     # FACILITATION
-    ftc_device xfleak_dummy_low sky130_fd_pr__pfet_01v8 1.0 20.0 {w 0.42 l 8}
-    ftc_device xfleak sky130_fd_pr__pfet_01v8 1.0 21.65 {w 0.42 l 8}
-    ftc_device xfleak_dummy_high sky130_fd_pr__pfet_01v8 1.0 23.3 {w 0.42 l 8}
+    # xfleak sits between two dummies, stacked in the width direction.
+    ftc_device xfleak_dummy_low sky130_fd_pr__pfet_01v8 1.0 19.2 {w 0.42 l 8}
+    ftc_device xfleak sky130_fd_pr__pfet_01v8 1.0 20.85 {w 0.42 l 8}
+    ftc_device xfleak_dummy_high sky130_fd_pr__pfet_01v8 1.0 22.5 {w 0.42 l 8}
     ftc_device xdischarge sky130_fd_pr__nfet_01v8 2.2 1.1 {w 0.42 l 15}
     ftc_device xlimit sky130_fd_pr__nfet_01v8 18.8 1.1 {w 1 l 4 m 3}
 
     # DISCHARGE CLAMP
-    ftc_device xclampp sky130_fd_pr__pfet_01v8 12.5 17.8 {w 0.63 l 4}
-    ftc_device xclampn sky130_fd_pr__nfet_01v8 13.0 21.5 {w 0.63 l 4}
+    ftc_device xclampp sky130_fd_pr__pfet_01v8 12.5 19.7 {w 0.63 l 4}
+    ftc_device xclampn sky130_fd_pr__nfet_01v8 13.0 16.13 {w 0.63 l 4}
     ftc_device xclampon sky130_fd_pr__nfet_01v8 2.2 3.2 {w 0.42 l 2} 1
 
     # WINDOW END
-    ftc_device xsnap sky130_fd_pr__pfet_01v8_hvt 20.6 22.6 {w 0.42 l 1}
-    ftc_device xsense sky130_fd_pr__pfet_01v8_hvt 23.2 22.6 {w 0.42 l 4} 1
-    ftc_device xsnapreset sky130_fd_pr__pfet_01v8 28.8 22.6 {w 0.42 l 0.5}
+    ftc_device xsnap sky130_fd_pr__pfet_01v8_hvt 20.6 21.8 {w 0.42 l 1}
+    ftc_device xsense sky130_fd_pr__pfet_01v8_hvt 23.2 21.8 {w 0.42 l 4} 1
+    ftc_device xsnapreset sky130_fd_pr__pfet_01v8 28.8 21.8 {w 0.42 l 0.5}
 
     # DIRECTION SWITCHES
-    ftc_device xrtrig sky130_fd_pr__pfet_01v8_hvt 35.6 15.6 {w 2 l 0.5}
-    ftc_device xrfac sky130_fd_pr__pfet_01v8 37.8 15.6 {w 2 l 0.5}
-    ftc_device xltrig sky130_fd_pr__pfet_01v8_hvt 41.5 15.6 {w 2 l 0.5}
-    ftc_device xlfac sky130_fd_pr__pfet_01v8 43.7 15.6 {w 2 l 0.5}
+    ftc_device xrtrig sky130_fd_pr__pfet_01v8_hvt 35.6 14.8 {w 2 l 0.5}
+    ftc_device xrfac sky130_fd_pr__pfet_01v8 37.8 14.8 {w 2 l 0.5}
+    ftc_device xltrig sky130_fd_pr__pfet_01v8_hvt 41.5 14.8 {w 2 l 0.5}
+    ftc_device xlfac sky130_fd_pr__pfet_01v8 43.7 14.8 {w 2 l 0.5}
 
     # LEAK STACK
     # Every nb_leak unit sits in one stack in the width direction, with a dummy at each end.
@@ -190,7 +192,10 @@ proc ftc_draw {} {
     }
 
     # CAPACITORS
-    ftc_device xcfac sky130_fd_pr__cap_mim_m3_1 0.65 2.69 {w 22 l 22}
+    # A MIM must stay 1.34 um from any metal3 that does not surround it (capm.11), which sets
+    # the gap between plates of different nets and the place of each top plate's metal3 island.
+    # xcright and xcleft both sit on vss, so the gap between their plates is filled to make one plate.
+    ftc_device xcfac sky130_fd_pr__cap_mim_m3_1 0.65 2.24 {w 22 l 22}
     ftc_device xcright sky130_fd_pr__cap_mim_m3_1 25.65 0.5 {w 16 l 16}
     ftc_device xcleft sky130_fd_pr__cap_mim_m3_1 42.49 0.5 {w 16 l 16}
     foreach cap {xcright xcleft} {
@@ -200,10 +205,11 @@ proc ftc_draw {} {
         select clear
     }
     ftc_rect m3 42.0 0.5 42.55 18.36
-    ftc_plate_tap 1.5 1.25 3.5
+    ftc_plate_tap 1.5 0.8 3.05
     ftc_plate_tap 40.5 19.8 17.9
     ftc_plate_tap 43.5 20.6 17.9
-    ftc_via 1 1.5 1.25
+    ftc_wire m2 0.3 1.5 0.8 0.55 0.8 0.55 1.25
+    ftc_via 1 0.55 1.25
 
     # VSS
     foreach copy {0 1 2} {ftc_stub xlimit s 23.75 $copy}
@@ -219,28 +225,30 @@ proc ftc_draw {} {
 
     # VDD
     foreach pfet {xfleak_dummy_low xfleak xfleak_dummy_high} {ftc_stub $pfet s 10.25}
-    ftc_wire m1 0.3 10.25 [ftc_y xfleak_dummy_low s] 10.25 25.2
+    ftc_wire m1 0.3 10.25 [ftc_y xfleak_dummy_low s] 10.25 $rail
     ftc_tie xfleak_dummy_low
     ftc_tie xfleak_dummy_high
     ftc_stub xclampp s 19.35
-    ftc_wire m1 0.3 19.35 [ftc_y xclampp s] 19.35 25.2
+    ftc_wire m1 0.3 19.35 [ftc_y xclampp s] 19.35 $rail
     ftc_wire m1 0.3 [ftc_x xsnap s] [ftc_y xsnap s] [ftc_x xsense s] [ftc_y xsense s]
-    ftc_wire m1 0.3 22.85 [ftc_y xsnap s] 22.85 25.2
+    ftc_wire m1 0.3 22.85 [ftc_y xsnap s] 22.85 $rail
     ftc_stub xsnapreset s 30.45
-    ftc_wire m1 0.3 30.45 [ftc_y xsnapreset s] 30.45 25.2
+    ftc_wire m1 0.3 30.45 [ftc_y xsnapreset s] 30.45 $rail
     ftc_stub xrfac s 39.45
-    ftc_wire m1 0.3 39.45 [ftc_y xrfac s] 39.45 25.2
+    ftc_wire m1 0.3 39.45 [ftc_y xrfac s] 39.45 $rail
     ftc_stub xlfac s 45.35
-    ftc_wire m1 0.3 45.35 [ftc_y xlfac s] 45.35 25.2
+    ftc_wire m1 0.3 45.35 [ftc_y xlfac s] 45.35 $rail
     foreach x {23.3 23.9} {
-        ftc_via 2 $x 24.6
-        ftc_via 1 $x 24.6
+        ftc_via 2 $x 23.8
+        ftc_via 1 $x 23.8
     }
-    ftc_wire m1 0.6 23.3 24.6 23.9 24.6 23.9 25.2
+    ftc_wire m1 0.6 23.3 23.8 23.9 23.8 23.9 $rail
 
     # FAC
-    ftc_wire m1 0.3 1.5 1.25 0.55 1.25 0.55 [ftc_y xfleak d]
-    foreach device {xdischarge xclampon xfleak} {ftc_stub $device [expr {$device eq "xclampon" ? "s" : "d"}] 0.55}
+    ftc_wire m1 0.3 0.55 1.25 0.55 [ftc_y xfleak d]
+    ftc_stub xdischarge d 0.55
+    ftc_stub xclampon s 0.55
+    ftc_stub xfleak d 0.55
     ftc_stub xsnap d 20.3
     ftc_wire m1 0.3 20.3 10.0 20.3 [ftc_y xsnap d]
     ftc_wire m1 0.3 25.0 10.0 25.0 [ftc_y xsense gb]
@@ -267,11 +275,10 @@ proc ftc_draw {} {
     # CLAMP_LOW
     ftc_stub xclampon d 5.35
     ftc_wire m1 0.3 5.35 [ftc_y xclampon d] 5.35 10.75
-    ftc_wire m2 0.3 5.35 10.75 17.9 10.75
-    ftc_wire m1 0.3 17.9 10.75 17.9 17.2
-    ftc_wire m2 0.3 17.9 17.2 17.9 [ftc_y xclampn s]
-    foreach y [list 10.75 17.2 [ftc_y xclampn s]] {ftc_via 1 17.9 $y}
+    ftc_wire m2 0.3 5.35 10.75 18.185 10.75
+    ftc_wire m1 0.3 18.185 10.75 18.185 [ftc_y xclampn s]
     ftc_via 1 5.35 10.75
+    ftc_via 1 18.185 10.75
     set tap_bottom [expr {[ftc_y xclampn s] - 0.315}]
     ftc_box 18.1 $tap_bottom 18.27 [expr {$tap_bottom + 0.63}]
     sky130::subconn_draw
@@ -292,8 +299,8 @@ proc ftc_draw {} {
     ftc_wire m2 0.3 28.45 11.5 33.9 11.5
     ftc_stub xsenseload d 33.9
     ftc_wire m1 0.3 33.9 [ftc_y xsenseload d] 33.9 11.5
-    ftc_wire m2 0.3 {*}[ftc_at xsnap gb] [ftc_x xsnap gb] 21.9 28.45 21.9
-    foreach point [list {28.45 11.5} {33.9 11.5} {28.45 21.9} [ftc_at xsnap gb]] {ftc_via 1 {*}$point}
+    ftc_wire m2 0.3 {*}[ftc_at xsnap gb] [ftc_x xsnap gb] 21.1 28.45 21.1
+    foreach point [list {28.45 11.5} {33.9 11.5} {28.45 21.1} [ftc_at xsnap gb]] {ftc_via 1 {*}$point}
 
     # GATE INPUTS
     ftc_wire m2 0.3 $left 12.25 [ftc_x xltrig gb] 12.25
@@ -329,7 +336,7 @@ proc ftc_draw {} {
     foreach point {{34.6 14.5} {41.05 14.5} {41.05 20.6}} {ftc_via 1 {*}$point}
 
     # PINS
-    ftc_pin vdd 1 m1 0 [expr {$height - 0.8}] $width $height
+    ftc_pin vdd 1 m1 0 $rail $width $height
     ftc_pin vss 2 m1 0 0 $width 0.8
     set edge [expr {$width - 0.6}]
     foreach {name index y} [list pulse 3 2.8 pulse_n 4 12.25 fac_in 5 13.75 trig_in 6 13.0 fac 7 10.0 \

@@ -58,8 +58,8 @@ proc ota_device {name model x y params {flip 0} {turn 0}} {
         x $x y $y flip $flip turn $turn shift $shift]
 }
 
-# Centre of a terminal strip: d, s, gb (lower gate strip), gt (upper gate strip), in the
-# device's own frame before it is turned. Row counts the rows of a device drawn with m > 1.
+# Centre of a terminal strip: d, s, gb (lower gate strip), gt (upper gate strip).
+# Row counts the rows of the tail, which share their gate contacts at a 1.55 um pitch.
 proc ota_at {name terminal {row 0}} {
     global ota_devices
     dict with ota_devices $name {}
