@@ -50,12 +50,12 @@ proc ftc_pin {name index layer x1 y1 x2 y2} {
 proc ftc_device {name model x y params {flip 0}} {
     global ftc_devices
     ftc_box $x $y $x $y
-    magic::gencell sky130::$model $name {*}$params guard 0
+    magic::gencell sky130::$model ftc_$name {*}$params guard 0
     if {$flip} {
-        select cell $name
+        select cell ftc_$name
         sideways
     }
-    select cell $name
+    select cell ftc_$name
     move to [ftc_grid $x]um [ftc_grid $y]um
     select clear
     set kind [expr {[string match *nfet* $model] ? "n" : "p"}]
@@ -199,7 +199,7 @@ proc ftc_draw {} {
     ftc_device xcright sky130_fd_pr__cap_mim_m3_1 25.65 0.5 {w 16 l 16}
     ftc_device xcleft sky130_fd_pr__cap_mim_m3_1 42.49 0.5 {w 16 l 16}
     foreach cap {xcright xcleft} {
-        select cell $cap
+        select cell ftc_$cap
         rotate 90
         move to [ftc_grid [dict get $ftc_devices $cap x]]um 0.5um
         select clear

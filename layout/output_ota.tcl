@@ -42,11 +42,11 @@ proc ota_pin {name index layer x1 y1 x2 y2} {
 proc ota_device {name model x y params {flip 0} {turn 0}} {
     global ota_devices
     ota_box 0 0 0 0
-    magic::gencell sky130::$model $name {*}$params guard 0
-    select cell $name
+    magic::gencell sky130::$model ota_$name {*}$params guard 0
+    select cell ota_$name
     if {$flip} {sideways}
     if {$turn} {rotate 90}
-    select cell $name
+    select cell ota_$name
     move to [ota_grid $x]um [ota_grid $y]um
     select clear
     set kind [expr {[string match *nfet* $model] ? "n" : "p"}]
