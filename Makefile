@@ -59,3 +59,18 @@ double-pulse-plot: $(PYTHON)
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# Magic draws the core from the kit's device generators. The GDS is built here and never committed.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-plot
+
+layout: build/layout/pixel.gds
+
+build/layout/pixel.gds: $(wildcard layout/*.tcl)
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pixel.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s $@
+
+layout-plot: build/layout/pixel.gds
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=doc/layout.png

@@ -1,0 +1,10 @@
+# Renders the drawn core to a PNG: klayout -zz -r layout/render.py -rd gds=GDS -rd png=PNG
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+view.save_image(png, 640, 640)
