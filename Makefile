@@ -24,7 +24,7 @@ pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole; the last line of each is its verdict.
-signoff: $(PYTHON)
+signoff: $(PYTHON) layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config -j $(JOBS); done
 
 demo: $(PYTHON)

@@ -217,9 +217,10 @@ ngspice run (cases 20 to 23). No requirement or locked limit was eased.
        blocks, the power bench finds no bias block, and cvb, an ideal 10 fF
        capacitor inside differentiator.spice, fails LVS.
      - medium
-     - The bias block and the five blocks are listed beside the core with no
-       layout, and cvb moves into the benches that use the differentiator on
-       its own.
+     - The five blocks are listed beside the core with no layout, the bias
+       block is drawn as a cell of its own, so that the power row simulates
+       drawn references, and cvb moves into the benches that use the
+       differentiator on its own.
      - ``lvs`` and the power row of ``signoff/pixel.toml``
    * - 20
      - With the leaner one-shot the mismatch draws fell on other devices, and

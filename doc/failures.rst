@@ -259,3 +259,30 @@ Device bypass
    bypass tolerances include the absolute current tolerance of 1 pA, as large
    as the pixel's smallest currents. With a 1 fA tolerance the gain fell to
    about 1.2. Bypass is not used.
+
+Layout
+------
+
+Instance names shared between blocks
+   magic::gencell finds an instance name in every loaded cell, so a device
+   named xload in both the differentiator and the threshold stage was drawn
+   into whichever block came first, and the second block broke when the top
+   cell sourced both scripts. Every block now names its devices with its own
+   prefix (photo_, dif_, ftc_, ota_, bias_).
+
+MIM plates at abutting block edges
+   The photoreceptor's vfb island on metal3 sits 0.48 um from its right edge
+   and the differentiator's plates run to both of its side edges, so with the
+   two blocks abutted Magic found 14 capm.11 errors (a MIM within 1.34 um of
+   unrelated metal3). The blocks sit 2 um apart, and that gap carries the vpr
+   wire and the vfb to fb jumper.
+
+Tap distance at the threshold mirror
+   The threshold stage's xmirror was more than 15 um from a p-tap, which
+   Magic's full rules flag as LU.2. A small p-tap now sits beside it.
+
+Implant neck in the threshold stage
+   Magic's GDS writer merged xmirror's n-implant with that of the top n-tap
+   into a 0.30 um neck, narrowed by xsource's p-implant, and KLayout's deck
+   flagged nsdm.2. The tap starts further right.
+
