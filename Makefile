@@ -65,11 +65,19 @@ clean:
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout layout-plot
 
-layout: build/layout/pixel.gds
+layout: build/layout/pixel.gds build/layout/bias.gds
 
-build/layout/pixel.gds: $(wildcard layout/*.tcl)
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pixel.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+# The core's blocks are redrawn from nothing each time, so stale cells in the folder do no harm.
+build/layout/pixel.gds: layout/pixel.tcl layout/photoreceptor.tcl layout/differentiator.tcl layout/threshold.tcl layout/ftc.tcl layout/output_ota.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pixel.tcl > pixel.log 2>&1 || { tail -20 pixel.log; exit 1; }
+	test -s $@
+
+# The bias block sits at the array's edge, outside the core.
+build/layout/bias.gds: layout/bias.tcl
+	mkdir -p build/layout
+	printf 'source ../../layout/bias.tcl\nload bias\ngds write bias.gds\nquit -noprompt\n' > build/layout/bias_gds.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) bias_gds.tcl > bias.log 2>&1 || { tail -20 bias.log; exit 1; }
 	test -s $@
 
 layout-plot: build/layout/pixel.gds
