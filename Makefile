@@ -65,7 +65,13 @@ clean:
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout layout-plot
 
-layout: build/layout/pixel.gds build/layout/bias.gds
+layout: build/layout/pixel.gds build/layout/bias.gds build/extracted/joined/pixel.spice build/extracted/joined/bias.spice
+
+# Magic's extraction gives every finger and unit a device of its own, which makes the extracted row about twice as
+# slow to simulate as its schematic. The sign-off simulates the same netlists with parallel devices joined.
+build/extracted/joined/%.spice: build/layout/%.gds $(PYTHON)
+	signoff extract layout/extract.toml $*
+	$(PYTHON) -m pipdir.netlist build/extracted/$*.spice $@
 
 # The core's blocks are redrawn from nothing each time, so stale cells in the folder do no harm.
 build/layout/pixel.gds: layout/pixel.tcl layout/photoreceptor.tcl layout/differentiator.tcl layout/threshold.tcl layout/ftc.tcl layout/output_ota.tcl
