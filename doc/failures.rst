@@ -252,6 +252,17 @@ Run time of the supply-ripple benches
    and the differentiator's bias devices moved into the bias block: the same
    wave took 966 s, and the whole CI run 56 minutes.
 
+Extracted row twice as slow
+   Magic extracts every finger and every unit of an m-fold device as a
+   device of its own, so the extracted core had 105 MOSFETs against the
+   schematic's 72 (with the six dummies), and the bias block 84 against 11.
+   A sign_2ms point at ss_cold (leftward, 100 pA, rising) took 1,590 s on
+   the extracted row against about 900 s on the schematic, which would have
+   put CI past its 120 minutes. ``make layout`` now joins the parallel
+   devices of Magic's netlists into devices with m copies and their mean
+   junction areas (pipdir/netlist.py), leaves out the dummies, keeps every
+   capacitor, and the sign-off simulates those netlists.
+
 Device bypass
    ngspice's device bypass made the ripple benches 1.3 times faster over a
    whole run, but it changed the result: at tt, 1 nA, rightward and rising,
