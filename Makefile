@@ -74,13 +74,13 @@ build/extracted/joined/%.spice: build/layout/%.gds $(PYTHON)
 	$(PYTHON) -m pipdir.netlist build/extracted/$*.spice $@
 
 # The core's blocks are redrawn from nothing each time, so stale cells in the folder do no harm.
-build/layout/pixel.gds: layout/pixel.tcl layout/photoreceptor.tcl layout/differentiator.tcl layout/threshold.tcl layout/ftc.tcl layout/output_ota.tcl
+build/layout/pixel.gds: layout/draw.tcl layout/pixel.tcl layout/photoreceptor.tcl layout/differentiator.tcl layout/threshold.tcl layout/ftc.tcl layout/output_ota.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pixel.tcl > pixel.log 2>&1 || { tail -20 pixel.log; exit 1; }
 	test -s $@
 
 # The bias block sits at the array's edge, outside the core.
-build/layout/bias.gds: layout/bias.tcl
+build/layout/bias.gds: layout/draw.tcl layout/bias.tcl
 	mkdir -p build/layout
 	printf 'source ../../layout/bias.tcl\nload bias\ngds write bias.gds\nquit -noprompt\n' > build/layout/bias_gds.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) bias_gds.tcl > bias.log 2>&1 || { tail -20 bias.log; exit 1; }

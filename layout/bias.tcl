@@ -1,40 +1,6 @@
+source [file join [file dirname [info script]] draw.tcl]
+
 # HELPERS
-
-proc bias_i {um} {
-    return [expr {int(round($um * 200.0))}]
-}
-
-proc bias_box {x1 y1 x2 y2} {
-    box values [bias_i [expr {min($x1, $x2)}]] [bias_i [expr {min($y1, $y2)}]] \
-        [bias_i [expr {max($x1, $x2)}]] [bias_i [expr {max($y1, $y2)}]]
-}
-
-proc bias_rect {layer x1 y1 x2 y2} {
-    bias_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Orthogonal path through points
-proc bias_wire {layer width args} {
-    set half [expr {$width / 2.0}]
-    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
-        if {$x2 eq ""} break
-        bias_rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-    }
-}
-
-proc bias_via {level x y} {
-    set half [expr {[dict get {1 0.26 2 0.28 3 0.32} $level] / 2.0}]
-    bias_box [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    sky130::via${level}_draw
-}
-
-proc bias_pin {name index layer x1 y1 x2 y2} {
-    bias_rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
 
 # Layer extent inside an instance
 proc bias_extent {instance layer} {
@@ -70,7 +36,7 @@ proc bias_device {name model x y params {turn 0}} {
     lassign [bias_extent $instance $layer] x1 y1 x2 y2
     select cell $instance
     lassign [box values] left bottom
-    move to [expr {[bias_i $x] + $left - [bias_i $x1]}] [expr {[bias_i $y] + $bottom - [bias_i $y1]}]
+    move to [expr {[draw_i $x] + $left - [draw_i $x1]}] [expr {[draw_i $y] + $bottom - [draw_i $y1]}]
     select clear
     dict set bias_devices $name [dict merge {nf 1 m 1} $params \
         [dict create kind $kind x1 $x y1 $y x2 [expr {$x + $x2 - $x1}] y2 [expr {$y + $y2 - $y1}]]]
@@ -95,7 +61,7 @@ proc bias_strip {name k} {
 # Diode bar across all gate strips
 proc bias_bar {name j {left 0.19} {right 0.19}} {
     set x [bias_column $name $j]
-    bias_rect metal1 [expr {$x - $left}] [expr {[bias_strip $name 0] - 0.115}] \
+    draw_rect metal1 [expr {$x - $left}] [expr {[bias_strip $name 0] - 0.115}] \
         [expr {$x + $right}] [expr {[bias_strip $name [bias_get $name m]] + 0.115}]
 }
 
@@ -103,26 +69,26 @@ proc bias_bar {name j {left 0.19} {right 0.19}} {
 proc bias_bus {name side y1 y2} {
     if {$side eq "left"} {
         set edge [bias_get $name x1]
-        bias_rect metal1 [expr {$edge - 0.44}] $y1 [expr {$edge + 0.17}] $y2
+        draw_rect metal1 [expr {$edge - 0.44}] $y1 [expr {$edge + 0.17}] $y2
     } else {
         set edge [bias_get $name x2]
-        bias_rect metal1 [expr {$edge - 0.17}] $y1 [expr {$edge + 0.44}] $y2
+        draw_rect metal1 [expr {$edge - 0.17}] $y1 [expr {$edge + 0.44}] $y2
     }
 }
 
 # Top plate down to metal2
 proc bias_plate_tap {x plate island} {
-    bias_rect metal3 [expr {$x - 0.3}] [expr {$island - 0.3}] [expr {$x + 0.3}] [expr {$island + 0.3}]
-    bias_wire metal4 0.6 $x $island $x $plate
-    bias_via 3 $x $island
-    bias_via 2 $x $island
+    draw_rect metal3 [expr {$x - 0.3}] [expr {$island - 0.3}] [expr {$x + 0.3}] [expr {$island + 0.3}]
+    draw_wire metal4 0.6 $x $island $x $plate
+    draw_via 3 $x $island
+    draw_via 2 $x $island
 }
 
 # Bottom plate to a rail
 proc bias_plate_tab {x edge rail} {
-    bias_rect metal3 [expr {$x - 0.3}] $edge [expr {$x + 0.3}] [expr {$rail + ($rail > $edge ? 0.3 : -0.3)}]
-    bias_via 2 $x $rail
-    bias_via 1 $x $rail
+    draw_rect metal3 [expr {$x - 0.3}] $edge [expr {$x + 0.3}] [expr {$rail + ($rail > $edge ? 0.3 : -0.3)}]
+    draw_via 2 $x $rail
+    draw_via 1 $x $rail
 }
 
 # CELL
@@ -134,10 +100,6 @@ proc bias_draw {} {
     set height 29.2
     set top [expr {$height - 0.4}]
     set bottom 0.4
-
-    if {[cellname list exists bias] != 0} {cellname delete bias}
-    cellname create bias
-    load bias
 
     # RECTIFIER STACK
     # Both rows have gate contacts on top only, so the sources of xrectrise drop straight onto the rail and
@@ -174,32 +136,32 @@ proc bias_draw {} {
     }
 
     # RAILS, TAPS AND N-WELL
-    bias_rect metal1 0 0 $width 0.8
-    bias_rect metal1 0 [expr {$height - 0.8}] $width $height
-    bias_box 0.5 0.315 [expr {$width - 0.5}] 0.485
+    draw_rect metal1 0 0 $width 0.8
+    draw_rect metal1 0 [expr {$height - 0.8}] $width $height
+    draw_box 0.5 0.315 [expr {$width - 0.5}] 0.485
     sky130::subconn_draw
-    bias_box 0.5 0.315 [expr {$width - 0.5}] 0.485
+    draw_box 0.5 0.315 [expr {$width - 0.5}] 0.485
     sky130::mcon_draw
-    bias_rect nsd 0.88 [expr {$top - 0.205}] [expr {$width - 0.88}] [expr {$top + 0.205}]
-    bias_rect nsc 1.0 [expr {$top - 0.085}] [expr {$width - 1.0}] [expr {$top + 0.085}]
-    bias_rect locali 0.92 [expr {$top - 0.085}] [expr {$width - 0.92}] [expr {$top + 0.085}]
-    bias_box 1.0 [expr {$top - 0.085}] [expr {$width - 1.0}] [expr {$top + 0.085}]
+    draw_rect nsd 0.88 [expr {$top - 0.205}] [expr {$width - 0.88}] [expr {$top + 0.205}]
+    draw_rect nsc 1.0 [expr {$top - 0.085}] [expr {$width - 1.0}] [expr {$top + 0.085}]
+    draw_rect locali 0.92 [expr {$top - 0.085}] [expr {$width - 0.92}] [expr {$top + 0.085}]
+    draw_box 1.0 [expr {$top - 0.085}] [expr {$width - 1.0}] [expr {$top + 0.085}]
     sky130::mcon_draw
-    bias_rect nwell 0.2 14.45 [expr {$width - 0.2}] $height
+    draw_rect nwell 0.2 14.45 [expr {$width - 0.2}] $height
 
     # RECTIFIER WIRING
     foreach j {0 2 4 6 8 10} {
         set x [bias_column xrectrise $j]
-        bias_rect metal1 [expr {$x - 0.115}] $bottom [expr {$x + 0.115}] 1.5
+        draw_rect metal1 [expr {$x - 0.115}] $bottom [expr {$x + 0.115}] 1.5
         set x [bias_column xrectfall $j]
-        bias_rect metal1 [expr {$x - 0.115}] [bias_strip xrectrise 1] [expr {$x + 0.115}] 8.3
+        draw_rect metal1 [expr {$x - 0.115}] [bias_strip xrectrise 1] [expr {$x + 0.115}] 8.3
     }
     foreach name {xrectrise xrectfall} {
         set y [bias_strip $name 1]
-        bias_rect metal1 [bias_get $name x1] [expr {$y - 0.115}] [bias_get $name x2] [expr {$y + 0.115}]
+        draw_rect metal1 [bias_get $name x1] [expr {$y - 0.115}] [bias_get $name x2] [expr {$y + 0.115}]
         foreach j {1 3 5 7 9} {
             set x [bias_column $name $j]
-            bias_rect metal1 [expr {$x - 0.115}] [expr {[bias_get $name y2] - 0.3}] [expr {$x + 0.115}] $y
+            draw_rect metal1 [expr {$x - 0.115}] [expr {[bias_get $name y2] - 0.3}] [expr {$x + 0.115}] $y
         }
     }
 
@@ -211,13 +173,13 @@ proc bias_draw {} {
     set cas_top [bias_get xcas y2]
     bias_bus xhold left $bottom $cas_top
     bias_bus xleak right $bottom $cas_top
-    bias_rect metal1 [expr {[bias_get xcas x2] - 0.26}] [expr {[bias_get xcas y1] + 0.3}] \
+    draw_rect metal1 [expr {[bias_get xcas x2] - 0.26}] [expr {[bias_get xcas y1] + 0.3}] \
         [expr {[bias_get xleak x2] + 0.1}] [expr {$cas_top - 0.3}]
 
     # Standing xout
     lassign [list [bias_get xout x1] [bias_get xout y1] [bias_get xout x2] [bias_get xout y2]] x1 y1 x2 y2
-    bias_rect metal1 $x1 $bottom $x2 [expr {$y1 + 0.26}]
-    bias_rect metal1 [expr {$x1 - 0.39}] [expr {$y2 - 0.45}] [expr {$x2 + 0.39}] [expr {$y2 - 0.03}]
+    draw_rect metal1 $x1 $bottom $x2 [expr {$y1 + 0.26}]
+    draw_rect metal1 [expr {$x1 - 0.39}] [expr {$y2 - 0.45}] [expr {$x2 + 0.39}] [expr {$y2 - 0.03}]
 
     # PFET REFERENCE WIRING
     foreach name {xthr xdiffref xpr} {bias_bar $name 1}
@@ -231,14 +193,14 @@ proc bias_draw {} {
     # xcrect's plate is widened to the left edge, where its via drops to a vss strap.
     foreach {first last} {xcrect xcrect xcthr xcfac xccas xcout} {
         set left [expr {$first eq "xcrect" ? 0.05 : [bias_get $first x1] - 0.2}]
-        bias_rect metal3 $left [expr {[bias_get $first y1] - 0.2}] \
+        draw_rect metal3 $left [expr {[bias_get $first y1] - 0.2}] \
             [expr {[bias_get $last x2] + 1.66}] [expr {[bias_get $last y2] + 0.2}]
     }
     foreach x {17.0 36.1 52.5} {bias_plate_tab $x [bias_get xcthr y2] $top}
     foreach x {14.0 25.8 37.6 49.5} {bias_plate_tab $x [bias_get xccas y1] $bottom}
-    bias_via 2 0.3 22.0
-    bias_wire metal2 0.28 0.3 22.0 0.3 $bottom
-    bias_via 1 0.3 $bottom
+    draw_via 2 0.3 22.0
+    draw_wire metal2 0.28 0.3 22.0 0.3 $bottom
+    draw_via 1 0.3 $bottom
 
     # BIAS LINES
     # Each line runs on metal2 from its MIM's island to the right edge and meets its device on the way.
@@ -252,8 +214,8 @@ proc bias_draw {} {
             pb_pr xcpr 42.0 42.0 [bias_strip xpr 3] [bias_column xpr 1] \
             pb_fac xcfac 57.0 57.0 [bias_strip xfac 9] [expr {[bias_column xfac 1] - 0.02}]] {
         bias_plate_tap $island [expr {[bias_get $cap y2] - 0.5}] $top
-        bias_wire metal2 0.28 $island $top $x $top $x $y $edge $y
-        bias_via 1 $device_x $y
+        draw_wire metal2 0.28 $island $top $x $top $x $y $edge $y
+        draw_via 1 $device_x $y
         set lines($name) [list $y $device_x]
     }
     foreach {name cap x y device_x} [list \
@@ -263,33 +225,25 @@ proc bias_draw {} {
             nb_diff xcdiff 43.0 7.6 [expr {[bias_column xdiff 1] - 0.02}] \
             nb_out xcout 58.0 3.5 [expr {[bias_get xout x2] + 0.275}]] {
         bias_plate_tap $x [expr {[bias_get $cap y1] + 0.5}] $bottom
-        bias_wire metal2 0.28 $x $bottom $x $y $edge $y
-        bias_via 1 $device_x $y
+        draw_wire metal2 0.28 $x $bottom $x $y $edge $y
+        draw_via 1 $device_x $y
         set lines($name) [list $y $device_x]
     }
 
     # PINS
     # A pin reaches back over a via near the edge to avoid a metal2 notch.
-    bias_pin vdd 1 metal1 0 [expr {$height - 0.8}] $width $height
-    bias_pin vss 2 metal1 0 0 $width 0.8
+    draw_pin vdd 1 metal1 0 [expr {$height - 0.8}] $width $height
+    draw_pin vss 2 metal1 0 0 $width 0.8
     set index 3
     foreach name {pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out} {
         lassign $lines($name) y reach
         set x [expr {$reach > $width - 1.0 ? $reach - 0.13 : $width - 0.5}]
-        bias_pin $name $index metal2 $x [expr {$y - 0.25}] $width [expr {$y + 0.25}]
+        draw_pin $name $index metal2 $x [expr {$y - 0.25}] $width [expr {$y + 0.25}]
         incr index
     }
 
-    bias_box 0 0 $width $height
+    draw_box 0 0 $width $height
     property FIXED_BBOX [box values]
-    writeall force bias {*}[cellname list children bias]
 }
 
-# Drawn in internal units (5 nm), with the caller's units and snap restored afterwards.
-set bias_units [lindex [units] 0]
-set bias_snap [snap]
-units internal
-snap internal
-bias_draw
-snap $bias_snap
-units $bias_units
+draw_cell bias bias_draw

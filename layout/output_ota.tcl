@@ -1,39 +1,6 @@
+source [file join [file dirname [info script]] draw.tcl]
+
 # HELPERS
-
-proc ota_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc ota_box {x1 y1 x2 y2} {
-    box values [ota_grid $x1]um [ota_grid $y1]um [ota_grid $x2]um [ota_grid $y2]um
-}
-
-proc ota_rect {layer x1 y1 x2 y2} {
-    ota_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# A path of horizontal and vertical segments through the given points
-proc ota_wire {layer width args} {
-    set half [expr {$width / 2.0}]
-    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
-        if {$x2 eq ""} break
-        ota_rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-    }
-}
-
-proc ota_via {x y} {
-    ota_box [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    sky130::via1_draw
-}
-
-proc ota_pin {name index layer x1 y1 x2 y2} {
-    ota_rect $layer $x1 $y1 $x2 $y2
-    ota_box $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
 
 # DEVICES
 
@@ -41,13 +8,13 @@ proc ota_pin {name index layer x1 y1 x2 y2} {
 # mirror and a clockwise quarter turn.
 proc ota_device {name model x y params {flip 0} {turn 0}} {
     global ota_devices
-    ota_box 0 0 0 0
+    draw_box 0 0 0 0
     magic::gencell sky130::$model ota_$name {*}$params guard 0
     select cell ota_$name
     if {$flip} {sideways}
     if {$turn} {rotate 90}
     select cell ota_$name
-    move to [ota_grid $x]um [ota_grid $y]um
+    move to [draw_i $x] [draw_i $y]
     select clear
     set kind [expr {[string match *nfet* $model] ? "n" : "p"}]
     set top [expr {[dict exists $params topc] ? [dict get $params topc] : 1}]
@@ -94,28 +61,24 @@ proc ota_y {name terminal {row 0}} {return [lindex [ota_at $name $terminal $row]
 
 proc ota_draw {} {
     global ota_devices
-    if {[cellname list exists output_ota] != 0} {cellname delete output_ota}
-    cellname create output_ota
-    load output_ota
     set ota_devices [dict create]
-    set saved_snap [snap]
     set width 14.0
     set height 11.7
     set left 0.15
     set right [expr {$width - 0.15}]
 
     # RAILS AND WELLS
-    ota_rect m1 0 0 $width 0.8
-    ota_rect m1 0 [expr {$height - 0.8}] $width $height
-    ota_box 0.8 0.315 [expr {$width - 0.8}] 0.485
+    draw_rect m1 0 0 $width 0.8
+    draw_rect m1 0 [expr {$height - 0.8}] $width $height
+    draw_box 0.8 0.315 [expr {$width - 0.8}] 0.485
     sky130::subconn_draw
-    ota_box 0.8 0.315 [expr {$width - 0.8}] 0.485
+    draw_box 0.8 0.315 [expr {$width - 0.8}] 0.485
     sky130::mcon_draw
-    ota_rect nwell 1.0 9.21 10.81 $height
-    ota_rect nsc 1.3 11.215 10.51 11.385
-    ota_rect li 1.22 11.215 10.59 11.385
-    ota_rect nsd 1.18 11.095 10.63 11.505
-    ota_box 1.3 11.215 10.51 11.385
+    draw_rect nwell 1.0 9.21 10.81 $height
+    draw_rect nsc 1.3 11.215 10.51 11.385
+    draw_rect li 1.22 11.215 10.59 11.385
+    draw_rect nsd 1.18 11.095 10.63 11.505
+    draw_box 1.3 11.215 10.51 11.385
     sky130::mcon_draw
 
     # TAIL
@@ -143,76 +106,73 @@ proc ota_draw {} {
     # VSS
     set rows {0 1 2 3 4}
     set source [ota_x xtail s]
-    foreach row $rows {ota_via $source [ota_y xtail s $row]}
-    ota_via $source 0.4
-    ota_wire m2 0.3 $source 0.4 $source [ota_y xtail s 4]
+    foreach row $rows {draw_via 1 $source [ota_y xtail s $row]}
+    draw_via 1 $source 0.4
+    draw_wire m2 0.3 $source 0.4 $source [ota_y xtail s 4]
 
     # TAIL
     # The source column of xtail splits its two drain columns, so they meet above the top row.
     foreach column [list [ota_x xtail d] [expr {[ota_x xtail d] + 8.58}]] {
-        foreach row $rows {ota_via $column [ota_y xtail d $row]}
-        ota_wire m2 0.3 $column [ota_y xtail d 0] $column 8.9
+        foreach row $rows {draw_via 1 $column [ota_y xtail d $row]}
+        draw_wire m2 0.3 $column [ota_y xtail d 0] $column 8.9
     }
-    ota_wire m2 0.3 [ota_x xtail d] 8.9 [expr {[ota_x xtail d] + 8.58}] 8.9
+    draw_wire m2 0.3 [ota_x xtail d] 8.9 [expr {[ota_x xtail d] + 8.58}] 8.9
     foreach finger {xright_1 xleft_2} {
-        ota_via {*}[ota_at $finger s]
-        ota_wire m2 0.3 {*}[ota_at $finger s] [ota_x xtail d] [ota_y $finger s]
+        draw_via 1 {*}[ota_at $finger s]
+        draw_wire m2 0.3 {*}[ota_at $finger s] [ota_x xtail d] [ota_y $finger s]
     }
 
     # NB_OUT
-    ota_wire m1 0.23 [expr {[ota_x xtail s] - 0.2}] [ota_y xtail gb] [expr {[ota_x xtail s] + 0.2}] [ota_y xtail gb]
-    ota_wire m1 0.23 4.35 [ota_y xtail gb 4] 5.2 [ota_y xtail gb 4]
-    ota_via 4.35 [ota_y xtail gb 4]
-    ota_wire m2 0.3 $left [ota_y xtail gb 4] 4.35 [ota_y xtail gb 4]
+    draw_wire m1 0.23 [expr {[ota_x xtail s] - 0.2}] [ota_y xtail gb] [expr {[ota_x xtail s] + 0.2}] [ota_y xtail gb]
+    draw_wire m1 0.23 4.35 [ota_y xtail gb 4] 5.2 [ota_y xtail gb 4]
+    draw_via 1 4.35 [ota_y xtail gb 4]
+    draw_wire m2 0.3 $left [ota_y xtail gb 4] 4.35 [ota_y xtail gb 4]
 
     # VRIGHT AND VLEFT
-    ota_wire m1 0.23 {*}[ota_at xright_2 gb] {*}[ota_at xright_1 gb]
-    ota_wire m1 0.23 {*}[ota_at xleft_2 gt] {*}[ota_at xleft_1 gt]
-    ota_via [ota_x xright_1 gb] 3.0
-    ota_wire m2 0.3 $left 3.0 [ota_x xright_1 gb] 3.0
-    ota_via [ota_x xleft_1 gt] 4.3
-    ota_wire m2 0.3 $left 4.3 [ota_x xleft_1 gt] 4.3
+    draw_wire m1 0.23 {*}[ota_at xright_2 gb] {*}[ota_at xright_1 gb]
+    draw_wire m1 0.23 {*}[ota_at xleft_2 gt] {*}[ota_at xleft_1 gt]
+    draw_via 1 [ota_x xright_1 gb] 3.0
+    draw_wire m2 0.3 $left 3.0 [ota_x xright_1 gb] 3.0
+    draw_via 1 [ota_x xleft_1 gt] 4.3
+    draw_wire m2 0.3 $left 4.3 [ota_x xleft_1 gt] 4.3
 
     # MIRROR
     set gate [ota_y xdiode_1 gb]
-    ota_wire m1 0.23 [ota_x xdiode_1 d] $gate [ota_x xdiode_2 d] $gate
+    draw_wire m1 0.23 [ota_x xdiode_1 d] $gate [ota_x xdiode_2 d] $gate
     foreach diode {xdiode_1 xdiode_2} {
         lassign [ota_at $diode d] dx dy
-        ota_rect m1 [expr {$dx - 0.115}] [expr {$gate - 0.115}] [expr {$dx + 0.115}] [expr {$dy + 0.5}]
+        draw_rect m1 [expr {$dx - 0.115}] [expr {$gate - 0.115}] [expr {$dx + 0.115}] [expr {$dy + 0.5}]
     }
     foreach source [list [ota_x xdiode_1 s] [ota_x xdiode_2 s]] {
-        ota_wire m1 0.3 $source [ota_y xdiode_1 s] $source [expr {$height - 0.4}]
+        draw_wire m1 0.3 $source [ota_y xdiode_1 s] $source [expr {$height - 0.4}]
     }
     foreach point [list [list 2.84 1.1] [ota_at xright_1 d]] {
-        ota_via {*}$point
-        ota_wire m2 0.3 {*}$point 1.05 [lindex $point 1]
-        ota_via 1.05 [lindex $point 1]
+        draw_via 1 {*}$point
+        draw_wire m2 0.3 {*}$point 1.05 [lindex $point 1]
+        draw_via 1 1.05 [lindex $point 1]
     }
-    ota_wire m1 0.3 1.05 1.1 1.05 $gate [ota_x xdiode_1 d] $gate
+    draw_wire m1 0.3 1.05 1.1 1.05 $gate [ota_x xdiode_1 d] $gate
 
     # IOUT
-    ota_via {*}[ota_at xleft_1 d]
-    ota_wire m2 0.3 {*}[ota_at xleft_1 d] 0.55 [ota_y xleft_1 d]
-    ota_via 0.55 [ota_y xleft_1 d]
-    ota_wire m1 0.3 0.55 [ota_y xleft_1 d] 0.55 10.2
-    ota_via 0.55 10.2
-    ota_via [ota_x xsource_1 d] 10.2
-    ota_wire m2 0.3 0.55 10.2 $right 10.2
+    draw_via 1 {*}[ota_at xleft_1 d]
+    draw_wire m2 0.3 {*}[ota_at xleft_1 d] 0.55 [ota_y xleft_1 d]
+    draw_via 1 0.55 [ota_y xleft_1 d]
+    draw_wire m1 0.3 0.55 [ota_y xleft_1 d] 0.55 10.2
+    draw_via 1 0.55 10.2
+    draw_via 1 [ota_x xsource_1 d] 10.2
+    draw_wire m2 0.3 0.55 10.2 $right 10.2
 
     # PINS
-    ota_pin vdd 1 m1 0 [expr {$height - 0.8}] $width $height
-    ota_pin vss 2 m1 0 0 $width 0.8
-    ota_pin vright 3 m2 0 2.75 0.6 3.25
-    ota_pin vleft 4 m2 0 4.05 0.6 4.55
-    ota_pin iout 5 m2 [expr {$width - 0.6}] 9.95 $width 10.45
+    draw_pin vdd 1 m1 0 [expr {$height - 0.8}] $width $height
+    draw_pin vss 2 m1 0 0 $width 0.8
+    draw_pin vright 3 m2 0 2.75 0.6 3.25
+    draw_pin vleft 4 m2 0 4.05 0.6 4.55
+    draw_pin iout 5 m2 [expr {$width - 0.6}] 9.95 $width 10.45
     set bias [ota_y xtail gb 4]
-    ota_pin nb_out 6 m2 0 [expr {$bias - 0.25}] 0.6 [expr {$bias + 0.25}]
+    draw_pin nb_out 6 m2 0 [expr {$bias - 0.25}] 0.6 [expr {$bias + 0.25}]
 
-    snap internal
-    ota_box 0 0 $width $height
+    draw_box 0 0 $width $height
     property FIXED_BBOX [box values]
-    writeall force output_ota {*}[cellname list children output_ota]
-    snap $saved_snap
 }
 
-ota_draw
+draw_cell output_ota ota_draw

@@ -1,14 +1,4 @@
-# PROCEDURES
-
-proc px_units {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc px_rect {layer x0 y0 x1 y1} {
-    box values [px_units [expr {min($x0, $x1)}]] [px_units [expr {min($y0, $y1)}]] \
-        [px_units [expr {max($x0, $x1)}]] [px_units [expr {max($y0, $y1)}]]
-    paint $layer
-}
+# PROCEDURES (the shared ones in draw.tcl, sourced by each block script)
 
 # Horizontal metal2 and vertical metal1, 0.3 um wide, through the given corners; a via1 at each corner
 proc px_route {args} {
@@ -16,20 +6,14 @@ proc px_route {args} {
     foreach {x0 y0} [lrange $args 0 end-2] {x1 y1} [lrange $args 2 end] {
         if {$x1 eq ""} break
         if {$y0 == $y1} {
-            px_rect metal2 [expr {$x0 - 0.15}] [expr {$y0 - 0.15}] [expr {$x1 + 0.15}] [expr {$y1 + 0.15}]
+            draw_rect metal2 [expr {$x0 - 0.15}] [expr {$y0 - 0.15}] [expr {$x1 + 0.15}] [expr {$y1 + 0.15}]
         } else {
-            px_rect metal1 [expr {$x0 - 0.15}] [expr {$y0 - 0.15}] [expr {$x1 + 0.15}] [expr {$y1 + 0.15}]
+            draw_rect metal1 [expr {$x0 - 0.15}] [expr {$y0 - 0.15}] [expr {$x1 + 0.15}] [expr {$y1 + 0.15}]
         }
     }
     foreach {x y} [lrange $args 2 end-2] {
-        px_via1 $x $y
+        draw_contact via1 $x $y
     }
-}
-
-proc px_via1 {x y} {
-    px_rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    px_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    px_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 # A block's outline placed with its lower-left corner at (x, y), mirrored left to right if asked
@@ -39,7 +23,7 @@ proc px_place {cell x y {mirror 0}} {
     getcell $cell
     if {$mirror} {sideways}
     set bounds [box values]
-    move to [px_units $x] [px_units $y]
+    move to [draw_i $x] [draw_i $y]
     select clear
     dict set px_blocks $cell [dict create x $x y $y mirror $mirror \
         width [expr {([lindex $bounds 2] - [lindex $bounds 0]) / 200.0}] \
@@ -56,7 +40,7 @@ proc px_at {cell x y} {
 
 # A label on a 0.4 um square of metal2 over a block's pin, or on a wire, as a port of the core or a probed net
 proc px_label {name x y {index ""}} {
-    px_rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    draw_rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     label $name c metal2
     if {$index ne ""} {port make $index}
 }
@@ -92,7 +76,7 @@ proc px_draw {} {
     lassign [px_at differentiator 35.7 12.0] x0 y0
     lassign [px_at threshold 0.25 15.665] x1 y1
     px_route $x0 $y0 63.7 $y0
-    px_rect metal2 63.55 [expr {$y0 - 0.15}] 63.85 [expr {$y1 + 0.15}]
+    draw_rect metal2 63.55 [expr {$y0 - 0.15}] 63.85 [expr {$y1 + 0.15}]
     px_route 63.7 $y1 $x1 $y1
     px_label vdif 63.7 30.0
 
@@ -123,31 +107,31 @@ proc px_draw {} {
 
     # SUPPLY
     # vdd runs down a metal2 strap on the left and vss down one on the right, each fed from every rail.
-    px_rect metal2 -5.3 23.2 -4.7 $top
+    draw_rect metal2 -5.3 23.2 -4.7 $top
     foreach {cell rail} {photoreceptor 23.6 output_ota 11.3 ftc 24.8} {
         set y [expr {[dict get $px_blocks $cell y] + $rail}]
-        px_rect metal1 -0.6 [expr {$y - 0.4}] 0.2 [expr {$y + 0.4}]
-        px_via1 -0.4 $y
-        px_rect metal2 -5.3 [expr {$y - 0.3}] -0.4 [expr {$y + 0.3}]
+        draw_rect metal1 -0.6 [expr {$y - 0.4}] 0.2 [expr {$y + 0.4}]
+        draw_contact via1 -0.4 $y
+        draw_rect metal2 -5.3 [expr {$y - 0.3}] -0.4 [expr {$y + 0.3}]
     }
     lassign [px_at threshold 30.4 17.6] x y
-    px_via1 $x $y
-    px_rect metal2 -5.3 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
-    px_rect metal1 24.0 23.2 26.0 24.0
+    draw_contact via1 $x $y
+    draw_rect metal2 -5.3 [expr {$y - 0.3}] $x [expr {$y + 0.3}]
+    draw_rect metal1 24.0 23.2 26.0 24.0
     px_label vdd -5.0 40.0 1
 
-    px_rect metal2 64.7 0 65.3 51.1
-    px_rect metal1 24.0 0 26.0 0.8
-    px_rect metal1 14.0 27.0 31.2 27.8
+    draw_rect metal2 64.7 0 65.3 51.1
+    draw_rect metal1 24.0 0 26.0 0.8
+    draw_rect metal1 14.0 27.0 31.2 27.8
     foreach {cell rail} {differentiator 0.4 threshold 0.4} {
         set y [expr {[dict get $px_blocks $cell y] + $rail}]
         set x [expr {[dict get $px_blocks $cell x] + [dict get $px_blocks $cell width]}]
-        px_rect metal1 [expr {$x - 0.2}] [expr {$y - 0.4}] 65.3 [expr {$y + 0.4}]
-        px_via1 65.0 $y
+        draw_rect metal1 [expr {$x - 0.2}] [expr {$y - 0.4}] 65.3 [expr {$y + 0.4}]
+        draw_contact via1 65.0 $y
     }
     lassign [px_at ftc 59.2 0.4] x y
-    px_via1 $x $y
-    px_rect metal2 $x [expr {$y - 0.3}] 65.3 [expr {$y + 0.3}]
+    draw_contact via1 $x $y
+    draw_rect metal2 $x [expr {$y - 0.3}] 65.3 [expr {$y + 0.3}]
     px_label vss 65.0 20.0 2
 
     # PORTS
@@ -175,20 +159,7 @@ foreach block {photoreceptor differentiator threshold ftc output_ota} {
     source [file join $px_here $block.tcl]
 }
 
-set px_saved_units [units]
-set px_saved_snap [snap]
-if {[cellname list exists pixel] ne "0"} {
-    cellname delete pixel
-}
-cellname create pixel
-load pixel
-units internal
-snap internal
-
-px_draw
-
-writeall force pixel
+# The blocks wrote their own devices when they were drawn
+draw_cell pixel px_draw 0
 gds write pixel.gds
-snap $px_saved_snap
-units $px_saved_units
 quit -noprompt

@@ -1,13 +1,6 @@
-# HELPERS
-proc thr_i {um} {
-    return [expr {round($um * 200.0)}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
-proc thr_rect {layer x1 y1 x2 y2} {
-    box values [thr_i [expr {min($x1, $x2)}]] [thr_i [expr {min($y1, $y2)}]] \
-        [thr_i [expr {max($x1, $x2)}]] [thr_i [expr {max($y1, $y2)}]]
-    paint $layer
-}
+# HELPERS
 
 # Orthogonal path through the points, of the given width. The path stops at its end points and fills
 # its corners.
@@ -21,11 +14,11 @@ proc thr_wire {layer width args} {
         if {$x1 == $x2} {
             set low [expr {min($y1, $y2) - ($y1 < $y2 ? $start : $end)}]
             set high [expr {max($y1, $y2) + ($y1 < $y2 ? $end : $start)}]
-            thr_rect $layer [expr {$x1 - $half}] $low [expr {$x1 + $half}] $high
+            draw_rect $layer [expr {$x1 - $half}] $low [expr {$x1 + $half}] $high
         } else {
             set low [expr {min($x1, $x2) - ($x1 < $x2 ? $start : $end)}]
             set high [expr {max($x1, $x2) + ($x1 < $x2 ? $end : $start)}]
-            thr_rect $layer $low [expr {$y1 - $half}] $high [expr {$y1 + $half}]
+            draw_rect $layer $low [expr {$y1 - $half}] $high [expr {$y1 + $half}]
         }
     }
 }
@@ -37,7 +30,7 @@ proc thr_li {args} {thr_wire locali 0.17 {*}$args}
 # Square cut with the layers below and above it, given as half sizes
 proc thr_square {x y cut half_cut below half_below above half_above} {
     foreach {layer half} [list $below $half_below $above $half_above $cut $half_cut] {
-        thr_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        draw_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 }
 
@@ -49,10 +42,10 @@ proc thr_via3 {x y} {thr_square $x $y via3 0.16 metal3 0.19 metal4 0.165}
 # Tap diffusion from x1 to x2 with a row of contacts up to metal1
 proc thr_taps {diffusion contact x1 x2 y1 y2} {
     set y [expr {($y1 + $y2) / 2.0}]
-    thr_rect $diffusion $x1 $y1 $x2 $y2
-    thr_rect locali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    draw_rect $diffusion $x1 $y1 $x2 $y2
+    draw_rect locali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
     for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.25} {set x [expr {$x + 0.5}]} {
-        thr_rect $contact [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        draw_rect $contact [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
         thr_mcon $x $y
     }
 }
@@ -61,7 +54,7 @@ proc thr_taps {diffusion contact x1 x2 y1 y2} {
 # left and right diffusion contacts, top and bottom gate contacts.
 proc thr_mos {name device x y args} {
     global thr_term
-    box values [thr_i $x] [thr_i $y] [thr_i $x] [thr_i $y]
+    box values [draw_i $x] [draw_i $y] [draw_i $x] [draw_i $y]
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$args nf 1 guard 0
     select cell $name
     expand
@@ -86,7 +79,7 @@ proc thr_mos {name device x y args} {
 }
 
 proc thr_cap {name x y args} {
-    box values [thr_i $x] [thr_i $y] [thr_i $x] [thr_i $y]
+    box values [draw_i $x] [draw_i $y] [draw_i $x] [draw_i $y]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$args
 }
 
@@ -108,29 +101,18 @@ proc thr_extend {name side y} {
     global thr_term
     set x [thr_x $name $side]
     set from [expr {$y > [thr_y $name $side] ? $thr_term($name,sdlow) : $thr_term($name,sdhigh)}]
-    thr_rect metal1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $y
+    draw_rect metal1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $y
 }
 
 # Diffusion contact carried to y as locali, for jumpers that pass under metal1
 proc thr_extend_li {name side y} {
     set x [thr_x $name $side]
-    thr_rect locali [expr {$x - 0.085}] [thr_y $name $side] [expr {$x + 0.085}] $y
-}
-
-# Port label over a painted rectangle
-proc thr_pin {name layer index x1 y1 x2 y2} {
-    thr_rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
+    draw_rect locali [expr {$x - 0.085}] [thr_y $name $side] [expr {$x + 0.085}] $y
 }
 
 proc thr_draw {} {
     set width 30.8
     set height 18.0
-
-    load threshold -silent
-    select top cell
-    delete
 
     # LEAK COLUMN
     # Each end unit is a dummy with gate, source and drain on vss.
@@ -187,8 +169,8 @@ proc thr_draw {} {
     thr_cap xfree 22.8 0.9 w 3 l 3
 
     # WELLS AND TAPS
-    thr_rect nwell 9.4 9.22 30.34 17.95
-    thr_rect nwell 9.95 3.0 28.79 5.43
+    draw_rect nwell 9.4 9.22 30.34 17.95
+    draw_rect nwell 9.95 3.0 28.79 5.43
     thr_taps psd psc 0.3 [expr {$width - 0.3}] 0.13 0.52
     thr_taps nsd nsc 10.0 30.14 17.35 17.75
     thr_taps nsd nsc 10.15 28.6 4.85 5.25
@@ -197,37 +179,37 @@ proc thr_draw {} {
     thr_taps psd psc 0.45 3.9 16.15 16.55
 
     # RAILS
-    thr_rect metal1 0 0 $width 0.8
-    thr_rect metal1 0 17.2 $width $height
-    thr_rect metal1 10.0 4.72 29.33 5.14
-    thr_pin vdd metal1 1 0 17.2 0.8 $height
-    thr_pin vss metal1 2 0 0 0.8 0.8
+    draw_rect metal1 0 0 $width 0.8
+    draw_rect metal1 0 17.2 $width $height
+    draw_rect metal1 10.0 4.72 29.33 5.14
+    draw_pin vdd 1 metal1 0 17.2 0.8 $height
+    draw_pin vss 2 metal1 0 0 0.8 0.8
 
     # LEAK COLUMN WIRING
     set source_x [thr_hug xlimit left]
     set drain_x [thr_hug xlimit right]
     thr_m1 $source_x 0.4 $source_x 16.35
     thr_m1 $drain_x 3.3 $drain_x 12.44
-    thr_rect metal1 8.7 0.4 9.0 1.545
-    thr_rect metal1 8.7 13.225 9.0 14.035
-    thr_rect metal1 $source_x 13.805 0.8 14.035
+    draw_rect metal1 8.7 0.4 9.0 1.545
+    draw_rect metal1 8.7 13.225 9.0 14.035
+    draw_rect metal1 $source_x 13.805 0.8 14.035
 
     thr_via1 2.0 7.87
     thr_m2 0 7.87 2.0 7.87
-    thr_pin nb_hold metal2 7 0 7.62 0.5 8.12
+    draw_pin nb_hold 7 metal2 0 7.62 0.5 8.12
 
     # THRESHOLD PAIR WIRING
-    thr_rect metal1 $source_x 16.2 [thr_x xmirror left] 16.5
+    draw_rect metal1 $source_x 16.2 [thr_x xmirror left] 16.5
     thr_via1 5.0 [thr_y xmirror bottom]
     thr_m2 0 [thr_y xmirror bottom] 5.0 [thr_y xmirror bottom]
-    thr_pin vdif metal2 3 0 15.415 0.5 15.915
+    draw_pin vdif 3 metal2 0 15.415 0.5 15.915
 
     thr_via1 7.75 14.68
     thr_m1 7.75 14.68 9.95 14.68
     thr_m2 0 14.68 7.75 14.68
-    thr_pin pb_thr metal2 6 0 14.43 0.5 14.93
+    draw_pin pb_thr 6 metal2 0 14.43 0.5 14.93
 
-    thr_rect metal1 [thr_x xmirror right] 16.2 [thr_x xsource left] 16.6
+    draw_rect metal1 [thr_x xmirror right] 16.2 [thr_x xsource left] 16.6
     thr_via1 9.12 16.4
     thr_m2 9.12 16.4 9.12 2.73 [thr_x xinp1 bottom] 2.73
     thr_via1 [thr_x xinp1 bottom] 2.73
@@ -332,16 +314,16 @@ proc thr_draw {} {
 
     # CAPACITOR PLATES
     # Each top plate leaves on metal4 to a metal3 island 1.34 um clear of the MIM, then drops to metal2.
-    thr_rect metal4 12.83 6.785 13.17 9.2
-    thr_rect metal3 12.75 6.7 13.25 7.2
+    draw_rect metal4 12.83 6.785 13.17 9.2
+    draw_rect metal3 12.75 6.7 13.25 7.2
     thr_via3 13.0 6.95
     thr_via2 13.0 6.95
     thr_m2 13.0 6.95 13.0 $hold_y
     thr_via2 22.6 17.55
     thr_via1 22.6 17.55
 
-    thr_rect metal4 23.83 3.8 24.17 5.915
-    thr_rect metal3 23.75 5.5 24.25 6.0
+    draw_rect metal4 23.83 3.8 24.17 5.915
+    draw_rect metal3 23.75 5.5 24.25 6.0
     thr_via3 24.0 5.75
     thr_via2 24.0 5.75
     thr_m2 24.0 5.75 24.0 [thr_y xstn1 top]
@@ -354,20 +336,11 @@ proc thr_draw {} {
     set x [thr_hug xgp1 right]
     thr_via1 $x 2.0
     thr_m2 $x 2.0 $width 2.0
-    thr_pin pulse_n metal2 5 [expr {$width - 0.5}] 1.75 $width 2.25
+    draw_pin pulse_n 5 metal2 [expr {$width - 0.5}] 1.75 $width 2.25
     set x [thr_hug xoutp right]
     thr_via1 $x 3.2
     thr_m2 $x 3.2 $width 3.2
-    thr_pin pulse metal2 4 [expr {$width - 0.5}] 2.95 $width 3.45
-
-    writeall force threshold {*}[cellname list children threshold]
+    draw_pin pulse 4 metal2 [expr {$width - 0.5}] 2.95 $width 3.45
 }
 
-# The script works in internal units (5 nm) and leaves the caller's settings as it found them.
-set thr_units [lindex [units] 0]
-set thr_snap [snap]
-units internal
-snap internal
-thr_draw
-snap $thr_snap
-units $thr_units
+draw_cell threshold thr_draw
