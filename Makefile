@@ -27,7 +27,8 @@ pytest: $(PYTHON)
 signoff: $(PYTHON) layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config -j $(JOBS); done
 
-demo: $(PYTHON)
+# Every simulation of signoff/pipdir.toml and its corner files reads the extracted cells that make layout writes.
+demo: $(PYTHON) layout
 	signoff sim signoff/pipdir.toml row_function --corner tt -j 2
 	$(PYTHON) -m pipdir.demo build/signoff/pipdir.sim.row_function/spec/row_function doc/row_function.png
 
@@ -43,17 +44,17 @@ CROSSED_mc_latency := --samples 0 --at polarity=1,-1 --at ibg=100p,10n
 crossed: $(CROSSED_BENCHES:%=crossed-%) $(PYTHON)
 	$(PYTHON) -m pipdir.crossed doc/crossed_corners.md benches/crossed.toml build/signoff/crossed $(CROSSED_BENCHES)
 
-$(CROSSED_BENCHES:%=crossed-%): crossed-%: $(PYTHON)
+$(CROSSED_BENCHES:%=crossed-%): crossed-%: $(PYTHON) layout
 	-signoff sim benches/crossed.toml $* --corner $(CROSSED_CORNERS) $(CROSSED_$*) -j $(JOBS) --out build/signoff/crossed/$*
 
 # Outside CI: the transit at which the classic detector first fires twice, recorded in doc/double_pulse_scan.md.
 TRANSITS := 2m,3m,5m,7m,10m,12m,14m,16m,18m,20m,22m,24m,25m,26m,27m,28m,29m,30m,35m,40m,50m
 
-double-pulse-scan: $(PYTHON)
+double-pulse-scan: $(PYTHON) layout
 	-signoff sim signoff/pipdir.toml double_pulse --corner tt --at transit=$(TRANSITS) -j 2 --out build/double_pulse_scan
 	$(PYTHON) -m pipdir.double_pulse_scan build/double_pulse_scan/spec/double_pulse doc/double_pulse_scan.md
 
-double-pulse-plot: $(PYTHON)
+double-pulse-plot: $(PYTHON) layout
 	signoff sim signoff/pipdir.toml double_pulse --corner tt
 	$(PYTHON) -m pipdir.double_pulse_plot build/signoff/pipdir.sim.double_pulse/spec/double_pulse/tt doc/double_pulse.png
 

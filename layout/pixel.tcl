@@ -1,4 +1,6 @@
-# PROCEDURES (the shared ones in draw.tcl, sourced by each block script)
+source [file join [file dirname [info script]] draw.tcl]
+
+# PROCEDURES
 
 # Horizontal metal2 and vertical metal1, 0.3 um wide, through the given corners; a via1 at each corner
 proc px_route {args} {

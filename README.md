@@ -4,20 +4,20 @@ PIPDIR is one axis of a direction-of-motion pixel for a focal-plane motion array
 
 ## Key parameters
 
-Figures are from the schematic, worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), from the CI run of 2026-12-20 on commit 57314af. The core is not drawn yet.
+Figures are worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), from the CI run of 2026-12-20 on commit b0cc6e4. Each says whether it comes from the extracted core or the schematic.
 
 | Parameter | Value | Condition |
 |---|---|---|
 | Supply, temperature, background | 1.62 to 1.98 V, 0 to 70 C, 100 pA to 10 nA | |
-| Output current | 99.4 to 108.2 nA | triggered, into 0.6 to 1.2 V, both signs |
-| Persistence | 15.6 to 18.0 ms | output above half its level |
-| Sign at 2 ms transit | at least 99.4 nA in the edge direction | 74% edge, 50 mV 1 MHz supply ripple |
-| Pulse latency | at most 0.56 ms | after the crossing, 2 ms transit |
-| Pulse width | 0.19 to 0.28 ms | 20 mismatch samples at tt |
-| Hold-off | 10.2 ms | after the crossing, tt |
+| Output current | 99.4 to 108.2 nA | triggered, into 0.6 to 1.2 V, both signs (schematic) |
+| Persistence | 15.6 to 18.0 ms | output above half its level (schematic) |
+| Sign at 2 ms transit | at least 98.7 nA in the edge direction | 74% edge, 50 mV 1 MHz supply ripple (extracted) |
+| Pulse latency | at most 0.78 ms | after the crossing, 2 ms transit (extracted) |
+| Pulse width | 0.17 to 0.30 ms | 20 mismatch samples at tt (schematic) |
+| Hold-off | 10.2 ms | after the crossing, tt (schematic) |
 | Threshold | 17 pA | rectified differentiator current |
-| Power | 0.040 uW | one core with its own bias references, 100 pA, tt |
-| Core | 72 MOSFETs, 16 MIM capacitors | bias block of 11 MOSFETs shared by a row |
+| Power | 0.040 uW | one drawn core with its own drawn bias references, 100 pA, tt (extracted) |
+| Core | 72 MOSFETs, 16 MIM capacitors, 70.6 um x 75.2 um | bias block of 11 MOSFETs shared by a row |
 
 ## Signals
 
@@ -58,55 +58,90 @@ Each bias line comes from one diode-connected reference in `cells/bias.spice`, f
 | Output OTA | `cells/output_ota.spice` | nFET pair on vright and vleft, pFET mirror, 100 nA tail |
 | Bias | `cells/bias.spice` | one reference per line, each decoupled to its own rail, shared by a row |
 
-`cells/pixel.spice` joins the five blocks into the core, with estimated wire loads, and closes the photoreceptor and differentiator loops (nets vfb and vo), so that the loop benches can break them at a gate. `cells/row.spice` holds three cores and one bias block.
+`cells/pixel.spice` joins the five blocks into the core, the netlist that LVS compares with the drawn core, and closes the photoreceptor and differentiator loops (nets vfb and vo), so that the loop benches can break them at a gate. `cells/row.spice` holds three cores and one bias block. The mismatch benches simulate the schematic core with its estimated wire loads (`benches/include/core.spice`), and the row benches the extracted one.
+
+## Layout
+
+One core is drawn by `layout/pixel.tcl`, a short Magic script that places five block cells, each drawn by its own script from the kit's device generators (`layout/photoreceptor.tcl`, `differentiator.tcl`, `threshold.tcl`, `ftc.tcl`, `output_ota.tcl`, with the drawing procedures they share in `layout/draw.tcl`). The bias block is a cell of its own (`layout/bias.tcl`), shared by a row. The photodiode lies outside the core, on the port pd. `make layout` draws both cells, writes their GDS in `build/layout/`, and extracts them (see below). No GDS is committed.
+
+| Cell | Size | Area | Contents |
+|---|---|---|---|
+| pixel | 70.6 um x 75.2 um | 5,309 um2 | 72 MOSFETs and 16 MIM capacitors of the schematic, with dummies |
+| photoreceptor | 24.0 um x 24.0 um | 576 um2 | 12 MOSFETs, 9 unit MIMs of the divider |
+| differentiator | 36.0 um x 24.0 um | 864 um2 | 13 MOSFETs, 2 MIMs |
+| threshold | 30.8 um x 18.0 um | 554 um2 | 26 MOSFETs, 2 MIMs |
+| ftc | 59.6 um x 25.2 um | 1,502 um2 | 16 MOSFETs, 3 MIMs |
+| output_ota | 14.0 um x 11.7 um | 164 um2 | 5 MOSFETs |
+| bias | 65.0 um x 29.2 um | 1,898 um2 | 11 MOSFETs and 10 decoupling MIMs, one a row |
+
+The blocks lie in three rows that follow the signal: photoreceptor and differentiator at the bottom, the output amplifier and the threshold stage (both mirrored) in the middle, and the FTC on top. VDD is strapped on metal2 down the left side and VSS down the right. The gaps between blocks carry the signal wires and keep the MIMs of neighbouring blocks 1.34 um apart (capm.11). Every port and the probed nets vpr, vdif, pulse, vleft and vright are labelled on metal2 in the top cell, and the facilitation node is the port fac_out.
+
+The core misses the plan's 60 um by 60 um, at 1.47 times its area. Its 16 MIMs alone have 2,038 um2 of plate. The 22 um plates of the differentiator (0.97 pF) and the facilitation node (1 pF) set the height of their blocks, as the 3 x 3 divider array sets the photoreceptor's, and the MIMs of neighbouring blocks must keep 1.34 um apart. The miss is on the open list.
+
+Matching follows the circuit's needs:
+
+- The photoreceptor divider is a 3 x 3 array of equal 6 um unit MIMs, C1 in the middle column and C2 in the two outer ones, so both have their centroid at the array's centre.
+- The output pair is one ABBA row of interleaved fingers, as is its pFET mirror, and the tail's ten units are drawn as a square of two fingers by five rows.
+- Each stack of long leak devices (the threshold stage's hold-off leak and timer limit, the direction leaks and window sense on nb_leak, and the facilitation leak) has a dummy at each end, with its gate, source and drain tied to its rail.
+- The FTC's nFET clamp diode sits in its own p-well over deep n-well, tied to its source, because body effect at 1.98 V would lengthen the facilitation window.
+
+`signoff run signoff/pixel.toml` runs DRC on both cells with Magic's rules and KLayout's deck, LVS with netgen against `cells/pixel.spice` and `cells/bias.spice` (88 devices and 18 ports of the core match, and 21 devices and 12 ports of the bias block), the extraction of wiring capacitance (757 fF in the core, 480 fF in the bias block, no wire resistance), and the power row on the drawn core with its drawn bias block. Antenna and density rules are not run. In the CI run below it ends in SIGNOFF PASS. `make layout-plot` renders the core with KLayout into `doc/layout.png` (`layout/render.py`).
+
+![Drawn core](doc/layout.png)
+
+### Extracted netlists
+
+Magic extracts each unit of a device drawn with m > 1, and each dummy, as a transistor of its own, which put the extracted row's supply-ripple runs at about 1.8 times the schematic's run time. `make layout` therefore joins the parallel devices of each extracted netlist into one device with m copies and their mean junction areas, leaves out the dummies (gate, source and drain on one net) and keeps every capacitor (`pipdir/netlist.py`, tested in `tests/test_netlist.py`). The pixel goes from 105 to 72 MOSFETs and the bias block from 84 to 11. Both sign-off configurations simulate these joined netlists, so every row bench that places the core (row_function, sign_2ms, sign_50ms, bar, startup, flicker and power) runs on extracted cores, and the block and mismatch benches run on the schematics.
 
 ## Results
 
-Every row of `signoff/pipdir.toml` from the CI run of 2026-12-20 (`.ci/run` on a clean clone of commit 57314af, `signoff run signoff/pipdir.toml`, verdict SIGNOFF OPEN: the one miss is on the open list). All figures are from the schematic, and each is the worst over the corners and points that its row names. The rows that the specification judges on the extracted layout are met on the schematic only until the core is drawn.
+Every row of `signoff/pipdir.toml` from the CI run of 2026-12-20 (`.ci/run` on a clean clone of commit b0cc6e4, `signoff run signoff/pipdir.toml`, verdict SIGNOFF OPEN: the one miss, model_persistence, is on the open list). Each figure is the worst over the corners and points that its row names. The View column says whether the row's bench simulated three extracted cores (or one, for flicker and power) or the blocks' schematics.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| function_typical: middle output in the edge direction, 10 ms transit, 1 nA | at least 50 nA | 103.1 nA | tt, rightward |
-| function_corners: the same at every corner | at least 50 nA | 99.9 nA | ss_cold, rightward |
-| sign_2ms: correct sign at 2 ms transit under supply ripple | at least 50 nA | 99.4 nA | ff_hot, leftward, 100 pA, rising |
-| sign_50ms: correct sign at 50 ms transit | at least 50 nA | 98.0 nA | ss_cold, rightward, 10 nA, rising |
-| one_pulse_per_edge: pulses per edge of a bar at 2 ms transit | exactly 1 | 1 | every corner |
-| flicker_no_pulse: pulses in 20 ms of 10% 120 Hz flicker under ripple | 0 | 0 | every corner |
-| flicker_iout: largest 1 ms mean of \|iout\| in the same runs | at most 5 nA | 0.0025 nA | tt, 100 pA |
-| output_current: triggered output into 0.6 to 1.2 V | 75 to 125 nA | 99.4 to 108.2 nA | ff_hot, 0 C, 1.2 V |
-| persistence: output above half its level | 10 to 30 ms | 15.6 to 18.0 ms | ss_cold, 0 C |
-| mismatch_fires: 20 samples fire on a 50 ms transit edge | at least 1 pulse | 1 in each of 80 runs | tt |
-| mismatch_silent: 20 samples in 20 ms of flicker | 0 pulses | 0 in each of 40 runs | tt |
-| power: one core with its bias references at 100 pA | at most 0.7 uW | 0.040 uW | tt |
-| photoreceptor_phase_margin | at least 45 degrees | 83.1 degrees | ff_hot, 100 pA |
-| differentiator_phase_margin | at least 45 degrees | 88.3 degrees | ff_hot, 10 nA, falling |
-| startup_sign: edge 100 ms after a 1 ms supply ramp at 100 pA | at least 50 nA | 99.9 nA | ss_cold, rightward |
-| double_pulse_classic: classic detector, stage without hold-off | at least 2 pulses | 2 | tt, 26 ms transit |
-| double_pulse_removed: the same edge, stage with hold-off | exactly 1 | 1 | tt |
-| model_persistence | at most 15% | not built | |
-| model_speed_range (stretch) | at least 50 nA | not built | |
+| Row | Limit | Worst | Where | View |
+|---|---|---|---|---|
+| function_typical: middle output in the edge direction, 10 ms transit, 1 nA | at least 50 nA | 103.6 nA | tt, rightward | extracted |
+| function_corners: the same at every corner | at least 50 nA | 100.5 nA | ss_cold, rightward | extracted |
+| sign_2ms: correct sign at 2 ms transit under supply ripple | at least 50 nA | 98.7 nA | ss_cold, rightward, 10 nA, rising | extracted |
+| sign_50ms: correct sign at 50 ms transit | at least 50 nA | 98.8 nA | ss_cold, rightward, 10 nA, rising | extracted |
+| one_pulse_per_edge: pulses per edge of a bar at 2 ms transit | exactly 1 | 1 | every corner | extracted |
+| flicker_no_pulse: pulses in 20 ms of 10% 120 Hz flicker under ripple | 0 | 0 | every corner | extracted |
+| flicker_iout: largest 1 ms mean of \|iout\| in the same runs | at most 5 nA | 0.0053 nA | ff_hot, 100 pA | extracted |
+| output_current: triggered output into 0.6 to 1.2 V | 75 to 125 nA | 99.4 to 108.2 nA | ff_hot, 0 C, 1.2 V | schematic |
+| persistence: output above half its level | 10 to 30 ms | 15.6 to 18.0 ms | ss_cold, 0 C | schematic |
+| mismatch_fires: 20 samples fire on a 50 ms transit edge | at least 1 pulse | 1 in each of 80 runs | tt | schematic |
+| mismatch_silent: 20 samples in 20 ms of flicker | 0 pulses | 0 in each of 40 runs | tt | schematic |
+| power: one core with its bias references at 100 pA | at most 0.7 uW | 0.040 uW | tt | extracted |
+| photoreceptor_phase_margin | at least 45 degrees | 83.0 degrees | ff_hot, 100 pA | schematic |
+| differentiator_phase_margin | at least 45 degrees | 88.3 degrees | ff_hot, 10 nA, falling | schematic |
+| startup_sign: edge 100 ms after a 1 ms supply ramp at 100 pA | at least 50 nA | 100.5 nA | ss_cold, rightward | extracted |
+| double_pulse_classic: classic detector, stage without hold-off | at least 2 pulses | 2 | tt, 26 ms transit | schematic |
+| double_pulse_removed: the same edge, stage with hold-off | exactly 1 | 1 | tt | schematic |
+| model_persistence | at most 15% | not built | | |
+| model_speed_range (stretch) | at least 50 nA | not built | | |
 
 The project's own rows cover cases of the design review that no row of the specification covers.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| mismatch_latency_spread: sigma of one core's latency, 2 ms transit, 20 samples | at most 0.0707 ms | 0.040 ms | tt, 100 pA, rising |
-| mismatch_pulse_width: each sample's pulse on the same edge | at most 1 ms | 0.28 ms | tt, 100 pA, rising |
-| pr_swing_top: highest vpr, rising edge at 10 nA | at most 0.95 V | 0.904 V | ss_cold |
-| pr_swing_bottom: lowest vpr, falling edge at 100 pA | at least 0.18 V | 0.1885 V | ff_hot |
-| pr_step_overshoot: photoreceptor step at 26 pA | at most 1.4% | 0.59% | ff_hot |
-| pulse_latency: pulse after the crossing, 2 ms transit under ripple | at most 1 ms | 0.56 ms | ff_hot, leftward, 100 pA, rising |
-| latency_spread: B against C at 100 pA | at most 0.3 ms | 0.012 ms | ff_hot, rightward, rising |
-| startup_quiet: pulses between supply ramp and edge | 0 | 0 | every corner |
-| startup_unfacilitated: fac below VDD when the edge arrives | at most 100 mV | 0.0002 mV | ff_hot |
-| facilitation_open: direction node after a trigger 55 ms into the window | within 200 mV of VDD | 0.062 mV | ff_hot, 0 C |
-| facilitation_open_left: the left neighbour's node in the same window | within 200 mV of VDD | 0.062 mV | ff_hot, 0 C |
-| facilitation_closed: direction node after a 1 ms trigger at 85 ms | at most 0.3 V | 0.005 V | ff_hot, 70 C |
-| holdoff_outlasts_classic: hold-off end after the classic second pulse's end | more than 0 ms | 7.7 ms | tt |
-| sign_50ms_hot_low_supply: sign at 50 ms transit, 70 C and 1.62 V | at least 50 nA | 99.6 nA | ff process, rightward, rising |
-| holdoff_cycle_charge: supply charge of one pulse and hold-off | at most 18 nC | 8.7 nC | ff_hot |
+| Row | Limit | Worst | Where | View |
+|---|---|---|---|---|
+| mismatch_latency_spread: sigma of one core's latency, 2 ms transit, 20 samples | at most 0.0707 ms | 0.040 ms | tt, 100 pA, rising | schematic |
+| mismatch_pulse_width: each sample's pulse on the same edge | at most 1 ms | 0.30 ms | tt, 100 pA, falling | schematic |
+| pr_swing_top: highest vpr, rising edge at 10 nA | at most 0.95 V | 0.903 V | ss_cold | schematic |
+| pr_swing_bottom: lowest vpr, falling edge at 100 pA | at least 0.18 V | 0.1887 V | ff_hot | schematic |
+| pr_step_overshoot: photoreceptor step at 26 pA | at most 1.4% | 0.70% | ff_hot | schematic |
+| pulse_latency: pulse after the crossing, 2 ms transit under ripple | at most 1 ms | 0.78 ms | ff_hot, leftward, 100 pA, rising | extracted |
+| latency_spread: B against C at 100 pA | at most 0.3 ms | 0.012 ms | ff_hot, rightward, rising | extracted |
+| startup_quiet: pulses between supply ramp and edge | 0 | 0 | every corner | extracted |
+| startup_unfacilitated: fac below VDD when the edge arrives | at most 100 mV | 0.0002 mV | ff_hot | extracted |
+| facilitation_open: direction node after a trigger 55 ms into the window | within 200 mV of VDD | 0.062 mV | ff_hot, 0 C | schematic |
+| facilitation_open_left: the left neighbour's node in the same window | within 200 mV of VDD | 0.062 mV | ff_hot, 0 C | schematic |
+| facilitation_closed: direction node after a 1 ms trigger at 85 ms | at most 0.3 V | 0.005 V | ff_hot, 70 C | schematic |
+| holdoff_outlasts_classic: hold-off end after the classic second pulse's end | more than 0 ms | 7.7 ms | tt | schematic |
+| sign_50ms_hot_low_supply: sign at 50 ms transit, 70 C and 1.62 V | at least 50 nA | 100.5 nA | ff process, rightward, 100 pA, rising | extracted |
+| holdoff_cycle_charge: supply charge of one pulse and hold-off | at most 18 nC | 8.5 nC | ff_hot | schematic |
 
-`signoff/pending` lists every open item with its reason: the Verilog-A model and its two rows, the layout with its DRC, LVS and extracted runs, and the planted faults.
+Against the schematic figures of the CI run of commit 57314af, the pulse latency of the extracted cores rose from 0.56 ms to 0.78 ms (the limit is 1 ms), the flicker output from 0.0025 nA to 0.0053 nA, and the worst output current of every extracted row moved by less than 1 nA. The extracted core has 757 fF of wiring capacitance (a 46 fF share of it across the differentiator's capacitor, 35 fF on vpr), where the schematic core carried 71 fF of estimated wire loads. We have not traced which of these sets the longer latency.
+
+`signoff run signoff/pixel.toml` passed in the same run (SIGNOFF PASS: DRC, LVS, extraction and power on the drawn core). `signoff/pending` lists every open item with its reason: the Verilog-A model and its two rows, the planted faults, the core's area against the plan, and CI's run time against the specification's aim.
 
 ## Tools and commands
 
@@ -116,12 +151,14 @@ The project needs ngspice (45), Magic, netgen and KLayout, Python 3 with the pac
 |---|---|
 | `make demo` | runs the row at tt with a rightward and a leftward edge and writes `doc/row_function.png` |
 | `make test` | runs the measurement tests (pytest) and `signoff run` on each configuration in `signoff/` |
-| `.ci/run` | installs the packages, runs `make test`, prints the run time of each bench, the open items and the wall time |
+| `.ci/run` | installs the packages, checks that the tools are on the machine, runs `make layout` and `make test`, prints the run time of each bench, the open items and the wall time |
+| `make layout` | draws the core and the bias block in Magic, writes their GDS and extracts them into `build/extracted/joined/` (every simulation of the row needs it, and the targets that simulate run it first) |
+| `make layout-plot` | renders the drawn core with KLayout into `doc/layout.png` |
 | `make crossed` | runs each block's shortest bench at the four crossed corners of `benches/crossed.toml` (outside CI) and writes `doc/crossed_corners.md` |
 | `make double-pulse-scan` | runs the double-pulse bench over transit at tt (outside CI) and writes `doc/double_pulse_scan.md` |
 | `make double-pulse-plot` | runs the double-pulse bench at tt and writes `doc/double_pulse.png` |
 
-Both `make demo` and `make test` build the Python environment from `requirements.txt` in `build/venv` first. Each generated document is committed with its generator: `doc/row_function.png` (`pipdir/demo.py`), `doc/crossed_corners.md` (`pipdir/crossed.py`), `doc/double_pulse_scan.md` (`pipdir/double_pulse_scan.py`) and `doc/double_pulse.png` (`pipdir/double_pulse_plot.py`).
+Both `make demo` and `make test` build the Python environment from `requirements.txt` in `build/venv` first. Each generated document is committed with its generator: `doc/row_function.png` (`pipdir/demo.py`, from three extracted cores at tt, made at commit b0cc6e4), `doc/layout.png` (`layout/render.py`), `doc/crossed_corners.md` (`pipdir/crossed.py`), `doc/double_pulse_scan.md` (`pipdir/double_pulse_scan.py`) and `doc/double_pulse.png` (`pipdir/double_pulse_plot.py`).
 
 ![Row at tt](doc/row_function.png)
 
@@ -135,11 +172,11 @@ The two mismatch benches print, beside each sample's pulse count, how far its ow
 
 | Figure | Smallest of 20 samples | Point |
 |---|---|---|
-| edge_margin | 1.36 | tt, 50 ms transit |
-| flicker_margin | 1.27 | tt |
-| vpr_min_v | 0.357 V | tt, 50 ms transit, falling edge |
+| edge_margin | 1.37 | tt, 100 pA, 50 ms transit, rising edge |
+| flicker_margin | 1.20 | tt, 10 nA |
+| vpr_min_v | 0.358 V | tt, 100 pA, 50 ms transit, falling edge |
 
-These come from the CI run above, on the schematic.
+These come from the CI run of commit b0cc6e4, on the schematic core with its estimated wire loads (`benches/include/core.spice`). The CI run of commit 57314af, before the core moved into that file, gave 1.36, 1.27 and 0.357 V. We have not traced what lowered flicker_margin.
 
 ### Double pulse and the classic detector
 
@@ -149,32 +186,33 @@ The double-pulse bench builds the classic temporal edge detector of "Pulse-Based
 
 ### Run time
 
-`.ci/run` prints the run time of each bench from the logs that `signoff` keeps: ngspice's analysis time, which is elapsed time, so with eight runs side by side it is longer than a run alone. The CI run above took 3,367 s of wall time on 8 cores, and its runs add up to 433.6 minutes.
+`.ci/run` prints the run time of each bench from the logs that `signoff` keeps: ngspice's analysis time, which is elapsed time, so with eight runs side by side it is longer than a run alone. The CI run of commit b0cc6e4 took 4,380 s (73 minutes) of wall time on 8 cores, with the row benches on extracted cores, and its runs add up to 560.2 minutes.
 
-| Bench | Runs | Minutes | Share |
-|---|---|---|---|
-| sign_2ms | 24 | 364.1 | 84% |
-| flicker | 6 | 46.0 | 11% |
-| sign_50ms | 32 | 10.6 | 2% |
-| mc_edge | 80 | 3.4 | 1% |
-| mc_latency | 80 | 2.3 | 1% |
-| bar | 6 | 2.2 | 1% |
-| startup | 6 | 2.0 | 0% |
-| the other 12 benches | 128 | 3.0 | 1% |
-| all | 362 | 433.6 | |
+| Bench | Runs | Minutes | Share | One run, eight side by side |
+|---|---|---|---|---|
+| sign_2ms | 24 | 451.8 | 81% | 954 to 987 s at ss_cold, 1,123 to 1,185 s at tt, 1,209 to 1,297 s at ff_hot |
+| flicker | 6 | 72.0 | 13% | 692 to 758 s |
+| sign_50ms | 32 | 17.1 | 3% | |
+| bar | 6 | 4.6 | 1% | |
+| startup | 6 | 4.0 | 1% | |
+| mc_edge | 80 | 4.0 | 1% | |
+| mc_latency | 80 | 2.7 | 0% | |
+| the other 12 benches | 128 | 4.0 | 1% | |
+| all | 362 | 560.2 | | |
 
-A ripple cycle costs about 30 timepoints whatever the circuit, and each timepoint costs the whole circuit's device evaluation, so the supply-ripple benches cost their cycles times their MOSFETs. In a single-core run at tt, ngspice resolved the falling edge of each cycle in four steps and then restarted its step at a tenth of the last one, but took the rising edge in one step of about 33 ns, with no timepoint at the end of the rise. The budget for the whole CI run is 90 minutes on 8 cores with the extracted row, and the specification's own aim of 30 minutes is not met, because the 24 sign_2ms runs alone need about 48 minutes of wall time on 8 cores.
+A ripple cycle costs about 30 timepoints whatever the circuit, and each timepoint costs the whole circuit's device evaluation, so the supply-ripple benches cost their cycles times their MOSFETs. In a single-core run at tt, ngspice resolved the falling edge of each cycle in four steps and then restarted its step at a tenth of the last one, but took the rising edge in one step of about 33 ns, with no timepoint at the end of the rise. Magic extracts every unit and dummy as a device of its own, so the extracted netlists are simulated with their parallel devices joined (see Layout). The budget for the whole CI run was 90 minutes on 8 cores with the extracted row, and it took 73. The specification's own aim of 30 minutes is not met, because the 24 sign_2ms runs alone take about 55 minutes of wall time on 8 cores.
 
 | Step | sign_2ms wave (8 ss_cold runs side by side) | Whole CI run |
 |---|---|---|
 | First row (269 MOSFETs in the row) | 2,022 s, runs of 1,758 to 2,008 s | about 117 minutes, projected from the wave |
 | Leaner one-shot and shared differentiator bias (224 MOSFETs) | 966 s, runs of 922 to 964 s, with two other simulations on the machine | |
-| With the current-limited facilitation discharge (227 MOSFETs) | | 56 minutes, measured in CI |
+| With the current-limited facilitation discharge (227 MOSFETs), schematic | | 56 minutes, measured in CI (commit 57314af) |
 | With 30% for extraction | | 73 minutes, projected |
+| Three extracted cores with joined devices (227 MOSFETs, as on the schematic) | runs of 954 to 987 s, in CI | 73 minutes, measured in CI (commit b0cc6e4) |
 
 ## Documents
 
 - `doc/design_review.rst`: the cases found in the plan and in the review of the first row, their fixes and the rows that cover them.
-- `doc/failures.rst`: designs that failed in simulation, with cause and fix.
+- `doc/failures.rst`: designs that failed in simulation, DRC or LVS, with cause and fix.
 - `doc/crossed_corners.md`: each block's shortest bench at the crossed corners.
 - `doc/double_pulse_scan.md`: the classic detector's pulses over transit.
