@@ -27,17 +27,12 @@ proc thr_m1 {args} {thr_wire metal1 0.28 {*}$args}
 proc thr_m2 {args} {thr_wire metal2 0.28 {*}$args}
 proc thr_li {args} {thr_wire locali 0.17 {*}$args}
 
-# Square cut with the layers below and above it, given as half sizes
-proc thr_square {x y cut half_cut below half_below above half_above} {
-    foreach {layer half} [list $below $half_below $above $half_above $cut $half_cut] {
+# Via3 with a metal4 pad narrower than draw_contact's, given as half sizes
+proc thr_via3 {x y} {
+    foreach {layer half} {metal3 0.19 metal4 0.165 via3 0.16} {
         draw_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 }
-
-proc thr_mcon {x y} {thr_square $x $y mcon 0.085 locali 0.085 metal1 0.145}
-proc thr_via1 {x y} {thr_square $x $y via1 0.13 metal1 0.16 metal2 0.16}
-proc thr_via2 {x y} {thr_square $x $y via2 0.14 metal2 0.185 metal3 0.165}
-proc thr_via3 {x y} {thr_square $x $y via3 0.16 metal3 0.19 metal4 0.165}
 
 # Tap diffusion from x1 to x2 with a row of contacts up to metal1
 proc thr_taps {diffusion contact x1 x2 y1 y2} {
@@ -46,7 +41,7 @@ proc thr_taps {diffusion contact x1 x2 y1 y2} {
     draw_rect locali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
     for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.25} {set x [expr {$x + 0.5}]} {
         draw_rect $contact [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-        thr_mcon $x $y
+        draw_contact mcon $x $y
     }
 }
 
@@ -194,32 +189,32 @@ proc thr_draw {} {
     draw_rect metal1 8.7 13.225 9.0 14.035
     draw_rect metal1 $source_x 13.805 0.8 14.035
 
-    thr_via1 2.0 7.87
+    draw_contact via1 2.0 7.87
     thr_m2 0 7.87 2.0 7.87
     draw_pin nb_hold 7 metal2 0 7.62 0.5 8.12
 
     # THRESHOLD PAIR WIRING
     draw_rect metal1 $source_x 16.2 [thr_x xmirror left] 16.5
-    thr_via1 5.0 [thr_y xmirror bottom]
+    draw_contact via1 5.0 [thr_y xmirror bottom]
     thr_m2 0 [thr_y xmirror bottom] 5.0 [thr_y xmirror bottom]
     draw_pin vdif 3 metal2 0 15.415 0.5 15.915
 
-    thr_via1 7.75 14.68
+    draw_contact via1 7.75 14.68
     thr_m1 7.75 14.68 9.95 14.68
     thr_m2 0 14.68 7.75 14.68
     draw_pin pb_thr 6 metal2 0 14.43 0.5 14.93
 
     draw_rect metal1 [thr_x xmirror right] 16.2 [thr_x xsource left] 16.6
-    thr_via1 9.12 16.4
+    draw_contact via1 9.12 16.4
     thr_m2 9.12 16.4 9.12 2.73 [thr_x xinp1 bottom] 2.73
-    thr_via1 [thr_x xinp1 bottom] 2.73
+    draw_contact via1 [thr_x xinp1 bottom] 2.73
 
     thr_extend xsource right 17.3
     set x [thr_hug xload left]
     thr_m1 $x 9.72 $x 14.2
-    thr_via1 $x 14.2
+    draw_contact via1 $x 14.2
     thr_m2 $x 14.2 $x 17.6
-    thr_via1 $x 17.6
+    draw_contact via1 $x 17.6
 
     thr_m1 [thr_hug xload right] 14.36 [thr_hug xload right] 7.9 29.0 7.9 29.0 [thr_y xstn1 top]
 
@@ -261,25 +256,25 @@ proc thr_draw {} {
 
     # blank back to xsetarm
     set x [thr_hug xstp2 right]
-    thr_via1 $x 1.85
+    draw_contact via1 $x 1.85
     thr_m2 $x 1.85 [thr_x xsetarm bottom] 1.85
     thr_m1 [thr_x xsetarm bottom] [thr_y xsetarm bottom] [thr_x xsetarm bottom] 1.85
-    thr_via1 [thr_x xsetarm bottom] 1.85
+    draw_contact via1 [thr_x xsetarm bottom] 1.85
 
     # Drains of the trigger's feedback devices on the opposite rails
-    thr_via1 [thr_x xstfp left] [thr_y xstfp left]
+    draw_contact via1 [thr_x xstfp left] [thr_y xstfp left]
     thr_m2 [thr_x xstfp left] [thr_y xstfp left] [thr_x xstfp left] 0.4
-    thr_via1 [thr_x xstfp left] 0.4
-    thr_via1 [thr_x xstfn right] [thr_y xstfn right]
+    draw_contact via1 [thr_x xstfp left] 0.4
+    draw_contact via1 [thr_x xstfn right] [thr_y xstfn right]
     thr_m2 [thr_x xstfn right] [thr_y xstfn right] [thr_x xstfn right] 4.93
-    thr_via1 [thr_x xstfn right] 4.93
+    draw_contact via1 [thr_x xstfn right] 4.93
 
     # st_n from xstn1 down to its jumper
     set x [thr_x xstn1 left]
-    thr_via1 $x [thr_y xstn1 left]
+    draw_contact via1 $x [thr_y xstn1 left]
     thr_m2 $x [thr_y xstn1 left] $x 1.235
-    thr_via1 $x 1.235
-    thr_mcon $x 1.235
+    draw_contact via1 $x 1.235
+    draw_contact mcon $x 1.235
 
     set x [thr_hug xstn1 right]
     thr_m1 $x [thr_y xstn1 right] $x 0.4
@@ -288,9 +283,9 @@ proc thr_draw {} {
     set x [thr_hug xsense right]
     thr_m1 $x [thr_y xsense right] $x 7.94 22.0 7.94 22.0 [thr_y xstn1 top]
     set x [thr_x xstp1 bottom]
-    thr_via1 $x 7.94
+    draw_contact via1 $x 7.94
     thr_m2 $x 7.94 $x [thr_y xstp1 bottom]
-    thr_via1 $x [thr_y xstp1 bottom]
+    draw_contact via1 $x [thr_y xstp1 bottom]
 
     # limit from the leak column
     thr_m1 $drain_x [thr_y xsense left] [thr_x xsense left] [thr_y xsense left]
@@ -299,46 +294,46 @@ proc thr_draw {} {
     set hold_y 8.6
     set x [expr {[thr_x xoutp left] - 0.32}]
     thr_m1 [thr_x xleak right] [thr_y xleak right] 9.58 [thr_y xleak right] 9.58 3.2
-    thr_via1 9.58 3.2
+    draw_contact via1 9.58 3.2
     thr_m2 9.58 3.2 9.58 $hold_y $x $hold_y $x [thr_y xgp1 bottom] [thr_x xgp1 bottom] [thr_y xgp1 bottom]
-    thr_via1 [thr_x xgp1 bottom] [thr_y xgp1 bottom]
-    thr_via1 12.0 [thr_y xsense top]
+    draw_contact via1 [thr_x xgp1 bottom] [thr_y xgp1 bottom]
+    draw_contact via1 12.0 [thr_y xsense top]
     thr_m2 12.0 [thr_y xsense top] 12.0 $hold_y
-    thr_via1 [thr_x xsetarm right] [thr_y xsetarm right]
+    draw_contact via1 [thr_x xsetarm right] [thr_y xsetarm right]
     thr_m2 [thr_x xsetarm right] [thr_y xsetarm right] [thr_x xsetarm right] $hold_y
 
     # Second vdd feed, for the pFET row bus
-    thr_via1 29.1 4.93
+    draw_contact via1 29.1 4.93
     thr_m2 29.1 4.93 29.1 17.6
-    thr_via1 29.1 17.6
+    draw_contact via1 29.1 17.6
 
     # CAPACITOR PLATES
     # Each top plate leaves on metal4 to a metal3 island 1.34 um clear of the MIM, then drops to metal2.
     draw_rect metal4 12.83 6.785 13.17 9.2
     draw_rect metal3 12.75 6.7 13.25 7.2
     thr_via3 13.0 6.95
-    thr_via2 13.0 6.95
+    draw_contact via2 13.0 6.95
     thr_m2 13.0 6.95 13.0 $hold_y
-    thr_via2 22.6 17.55
-    thr_via1 22.6 17.55
+    draw_contact via2 22.6 17.55
+    draw_contact via1 22.6 17.55
 
     draw_rect metal4 23.83 3.8 24.17 5.915
     draw_rect metal3 23.75 5.5 24.25 6.0
     thr_via3 24.0 5.75
-    thr_via2 24.0 5.75
+    draw_contact via2 24.0 5.75
     thr_m2 24.0 5.75 24.0 [thr_y xstn1 top]
-    thr_via1 24.0 [thr_y xstn1 top]
-    thr_via2 27.2 1.2
+    draw_contact via1 24.0 [thr_y xstn1 top]
+    draw_contact via2 27.2 1.2
     thr_m2 27.2 1.2 27.2 0.4
-    thr_via1 27.2 0.4
+    draw_contact via1 27.2 0.4
 
     # OUTPUT PINS
     set x [thr_hug xgp1 right]
-    thr_via1 $x 2.0
+    draw_contact via1 $x 2.0
     thr_m2 $x 2.0 $width 2.0
     draw_pin pulse_n 5 metal2 [expr {$width - 0.5}] 1.75 $width 2.25
     set x [thr_hug xoutp right]
-    thr_via1 $x 3.2
+    draw_contact via1 $x 3.2
     thr_m2 $x 3.2 $width 3.2
     draw_pin pulse 4 metal2 [expr {$width - 0.5}] 2.95 $width 3.45
 }
