@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The post scripts that signoff runs call python3, which must be the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test pytest signoff demo double-pulse-scan double-pulse-plot clean
+.PHONY: all test pytest signoff model demo double-pulse-scan double-pulse-plot clean
 
 all: test
 
@@ -20,12 +20,22 @@ $(PYTHON): requirements.txt
 	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
 	touch $@
 
-pytest: $(PYTHON)
+pytest: $(PYTHON) model
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole; the last line of each is its verdict.
-signoff: $(PYTHON) layout
+signoff: $(PYTHON) layout model
 	@set -e; for config in $(CONFIGS); do signoff run $$config -j $(JOBS); done
+
+# VERILOG-A MODEL
+# The command benches load the compiled model into ngspice with pre_osdi. The .osdi file is built here and never committed.
+OPENVAF := /usr/local/bin/openvaf
+
+model: build/model/pixel.osdi
+
+build/model/pixel.osdi: model/pixel.va
+	mkdir -p build/model
+	$(OPENVAF) model/pixel.va -o $@
 
 # Every simulation of signoff/pipdir.toml and its corner files reads the extracted cells that make layout writes.
 demo: $(PYTHON) layout

@@ -154,6 +154,7 @@ The project needs ngspice (45), Magic, netgen and KLayout, Python 3 with the pac
 | `.ci/run` | installs the packages, checks that the tools are on the machine, runs `make layout` and `make test`, prints the run time of each bench, the open items and the wall time |
 | `make layout` | draws the core and the bias block in Magic, writes their GDS and extracts them into `build/extracted/joined/` (every simulation of the row needs it, and the targets that simulate run it first) |
 | `make layout-plot` | renders the drawn core with KLayout into `doc/layout.png` |
+| `make model` | compiles the Verilog-A pixel model with OpenVAF into `build/model/pixel.osdi`, which `make test` builds first |
 | `make crossed` | runs each block's shortest bench at the four crossed corners of `benches/crossed.toml` (outside CI) and writes `doc/crossed_corners.md` |
 | `make double-pulse-scan` | runs the double-pulse bench over transit at tt (outside CI) and writes `doc/double_pulse_scan.md` |
 | `make double-pulse-plot` | runs the double-pulse bench at tt and writes `doc/double_pulse.png` |
@@ -216,3 +217,4 @@ A ripple cycle costs about 30 timepoints whatever the circuit, and each timepoin
 - `doc/failures.rst`: designs that failed in simulation, DRC or LVS, with cause and fix.
 - `doc/crossed_corners.md`: each block's shortest bench at the crossed corners.
 - `doc/double_pulse_scan.md`: the classic detector's pulses over transit.
+- `doc/model.md`: the Verilog-A pixel model, its parameters and its transit sweep.
