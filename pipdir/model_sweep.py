@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model/pixel.va"
 OSDI = ROOT / "build/model/pixel.osdi"
 
-TRANSITS_MS = (1, 2, 3, 5, 7, 10, 15, 20, 30, 50, 70, 100)
+TRANSITS_MS = (1, 2, 3, 5, 7, 10, 15, 20, 30, 50, 70, 80, 90, 100)
 DIRECTIONS = (1, -1)
 POLARITIES = (1, -1)
 BACKGROUNDS = ("100p", "10n")
