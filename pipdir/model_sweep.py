@@ -2,19 +2,17 @@
 
 import csv
 import math
-import os
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from pipdir import measure, waves
+from pipdir import measure, model_params, spice, waves
 from pipdir.measure import NoFigure
+from pipdir.spice import ROOT, SimulationFailed
 from pipdir.waves import BadData
 
-ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model/pixel.va"
 OSDI = ROOT / "build/model/pixel.osdi"
 
@@ -31,10 +29,6 @@ VOUT = 0.9
 
 FIELDS = (["transit_ms", "direction", "polarity", "ibg", "dir_na", "pulses_a", "pulses_b", "pulses_c"]
           + [f"classic_{name}" for name in ("dir_na", "pulses_a", "pulses_b", "pulses_c")])
-
-
-class SimulationFailed(Exception):
-    """An ngspice run that failed or wrote less than it should."""
 
 
 @dataclass(frozen=True)
@@ -117,15 +111,7 @@ def simulate(params, holdoff, chosen, header, folder, osdi=OSDI):
     for stale in ("tran.txt", "meta.txt"):
         (folder / stale).unlink(missing_ok=True)
     text, stop = deck(params, holdoff, chosen, header, osdi)
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = (folder / "run.log").read_text(errors="replace")
-    if done.returncode:
-        raise SimulationFailed(f"{folder}: ngspice exited with {done.returncode}")
-    trouble = [line for line in log_text.splitlines() if re.search(r"^\s*error|\berror:|aborted|timestep too small", line, re.I)]
-    if trouble:
-        raise SimulationFailed(f"{folder}: {trouble[0].strip()}")
+    spice.run(text, folder, "run")
     table = waves.read_table(folder / "tran.txt")
     if table["time"][-1] < stop * (1 - 1e-6):
         raise SimulationFailed(f"{folder}: the run ends at {table['time'][-1]:g} s, short of {stop:g} s")
@@ -230,40 +216,24 @@ def table(rows):
     return "\n".join(lines)
 
 
-def environment(name):
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if not value:
-        raise BadData(f"SIGNOFF_{name} is not set")
-    return value
-
-
 def main(arguments):
     """The command bench, with the parameters that the block simulations give at its corner.
 
-    With --defaults HEADER FOLDER it sweeps the model's own defaults instead, for work before the extraction, and
-    --table CSV prints the worst of each transit of a sweep's CSV.
+    With --table CSV it prints the worst of each transit of a sweep's CSV instead.
     """
     started = time.monotonic()
     try:
         if arguments[:1] == ["--table"] and len(arguments) == 2:
             print(table(read_csv(arguments[1])))
             return
-        if arguments[:1] == ["--defaults"]:
-            if len(arguments) != 3:
-                raise BadData("--defaults takes a header and a run folder")
-            params, header, folder = {}, Path(arguments[1]).resolve(), Path(arguments[2]).resolve()
-        elif arguments:
+        if arguments:
             raise BadData(f"unknown arguments {' '.join(arguments)}")
-        else:
-            from pipdir import model_params
-            header, folder = Path(environment("HEADER")).resolve(), Path(environment("DIR")).resolve()
-            params = model_params.extract(header, Path(environment("NETLIST")).resolve(), folder)
-        if not header.is_file():
-            raise BadData(f"{header}: no such header")
+        header, netlist, folder = spice.corner()
+        params = model_params.extract(header, netlist, folder)
         rows = sweep(params, header, folder)
         write_csv(rows, folder / "model_sweep.csv")
         text = report(read_csv(folder / "model_sweep.csv"))
-    except (BadData, NoFigure, SimulationFailed, ImportError) as error:
+    except (BadData, NoFigure, SimulationFailed) as error:
         print(f"model_sweep: no figures: {error}", file=sys.stderr)
         sys.exit(1)
     print(text)

@@ -203,10 +203,10 @@ def test_command_fails_without_its_inputs(tmp_path):
     done = subprocess.run([sys.executable, "-m", "pipdir.model_sweep"], cwd=model_sweep.ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode != 0
     assert "dir_na" not in done.stdout
-    done = subprocess.run([sys.executable, "-m", "pipdir.model_sweep", "--defaults", str(tmp_path / "none.spice"), str(tmp_path)],
+    done = subprocess.run([sys.executable, "-m", "pipdir.model_sweep", "--defaults"],
                           cwd=model_sweep.ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode != 0
-    assert "no such header" in done.stderr
+    assert "unknown arguments" in done.stderr
 
 
 def test_table_gives_the_worst_of_each_transit_and_the_spread_of_pulses():
