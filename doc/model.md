@@ -64,26 +64,26 @@ The timing of the pixel follows from the parameters. The expressions below give 
 
 ## Parameters
 
-The parameter extraction fills the first sixteen parameters at each corner from simulations of the blocks. Their defaults come from the circuit's comments.
+At each corner, the command benches model_agree and model_sweep set fifteen parameters from simulations of the blocks, each with the bias block and the bench's reference currents, through the header and cell netlist that signoff writes for that corner (`pipdir/model_params.py`). The defaults come from the circuit's comments and are used only where a deck sets no value.
 
-| Parameter | Default | Source |
+| Parameter | Default | Taken at each corner from |
 |---|---|---|
-| gain_transient | 3.2 | photoreceptor divider, (C1 + C2)/C1 of 3.0 and the gates on the tap |
-| slope_factor | 1.47 | photoreceptor swing budget, 0.29 V for a 74% edge at a gain of 3.5 and 70 C (PIPDIR architecture, Photoreceptor swing) |
-| c_dif | 0.97 pF | differentiating capacitor |
-| i_threshold | 17 pA | threshold source |
-| c_hold | 0.16 pF | hold-node capacitor |
-| i_hold | 30 pA | hold-off leak |
-| i_fac_leak | 12 pA | facilitation leak |
-| c_fac | 1 pF | facilitation capacitor |
-| i_dir_leak | 39 pA | direction leaks |
-| c_dir | 0.5 pF | direction capacitors |
-| v_dir_drop | 0 V | an open window leaves a direction node 0.062 mV below VDD (PIPDIR, Results) |
-| i_tail | 100 nA | output tail |
-| v_ota_half | 0.47 V | chosen for a persistence of 17 ms at 1.8 V |
-| v_ota_width | 35 mV | about n UT, the subthreshold slope of the pair |
-| v_steer | 80 mV | about 2 n UT, a pair near weak inversion |
-| holdoff | 1 | 0 removes the blanking |
+| gain_transient | 3.2 | photoreceptor at 1 nA: vpr over vfb at 100 Hz, above the adaptation and below the loop's bandwidth |
+| slope_factor | 1.47 | photoreceptor: rise of vfb from 1 nA to 10 nA over UT ln 10 |
+| c_dif | 0.97 pF | the kit's MIM at the size of the differentiator's xcap in the cell netlist, at 1 kHz |
+| i_threshold | 17 pA | threshold stage fed through a diode of the differentiator's output size: the input current at which the stage's first inverter trips |
+| c_hold | 0.16 pF | threshold stage: capacitance of the hold node at 1 kHz |
+| i_hold | 30 pA | threshold stage: current out of the hold node held at 0.6 V |
+| i_fac_leak | 12 pA | FTC: current into fac held 1 V below VDD |
+| c_fac | 1 pF | FTC: capacitance of fac at 1 kHz |
+| i_dir_leak | 39 pA | FTC with the window shut: the constant current that takes vright from its charged level down to v_ota_half in the time that its own leak curve takes |
+| c_dir | 0.5 pF | FTC: capacitance of vright at 1 kHz |
+| v_dir_drop | 0 V | FTC under the persistence bench's stimulus: VDD less vright 0.5 ms after the right neighbour's 0.1 ms trigger |
+| i_tail | 100 nA | output amplifier into 0.9 V, left input at 0 V: the largest output current as the right input sweeps |
+| v_ota_half | 0.47 V | the same sweep: the right input at which the current is half of i_tail |
+| v_ota_width | 35 mV | the same sweep: the 25% and 75% points, as a logistic's width |
+| v_steer | 80 mV | output amplifier with the left input at 1 V: the two half-current points of the right input, as the width of a tanh |
+| holdoff | 1 | set by the deck: 0 removes the blanking |
 
 The other parameters keep their defaults.
 
@@ -126,7 +126,7 @@ At each point the sweep takes dir_na as the sign benches do, the lowest value of
 
 The sweep prints `dir_na` (the worst over every point, which the stretch row model_speed_range judges against 50 nA), `classic_dir_na_worst` (the worst without the hold-off, which no row judges) and one line for each point. A simulation that fails or ends short stops it with no figure.
 
-Signoff runs the sweep as the command bench model_sweep at each corner, with parameters from `pipdir.model_params.extract(header, netlist, folder)`, which simulates the blocks at the same corner. That extraction is not written yet, so for now the bench fails at every corner and the row is on the open list. Until then, `python3 -m pipdir.model_sweep --defaults HEADER FOLDER` sweeps the model's defaults with a given header, and `python3 -m pipdir.model_sweep --table CSV` prints the table below from a sweep's CSV.
+Signoff runs the sweep as the command bench model_sweep at each corner, with the parameters that the blocks give at that corner. `python3 -m pipdir.model_sweep --table CSV` prints the table below from a sweep's CSV.
 
 ### Results at the defaults
 
