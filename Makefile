@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # The post scripts that signoff runs call python3, which must be the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test pytest signoff demo double-pulse-scan double-pulse-plot clean
+.PHONY: all test pytest signoff demo double-pulse-scan double-pulse-plot datasheet-plots mismatch-100 clean
 
 all: test
 
@@ -57,6 +57,17 @@ double-pulse-scan: $(PYTHON) layout
 double-pulse-plot: $(PYTHON) layout
 	signoff sim signoff/pipdir.toml double_pulse --corner tt
 	$(PYTHON) -m pipdir.double_pulse_plot build/signoff/pipdir.sim.double_pulse/spec/double_pulse/tt doc/double_pulse.png
+
+# Outside CI: both mismatch benches at tt with 100 samples, recorded in doc/mismatch_100.md. A run that fails stays
+# in the record, so make goes on past it.
+MISMATCH_SAMPLES := 100
+MISMATCH_SIM = signoff sim signoff/pipdir.toml $(1) --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch_100/$(1)
+
+mismatch-100: $(PYTHON) layout
+	-$(call MISMATCH_SIM,mc_edge)
+	-$(call MISMATCH_SIM,mc_flicker)
+	$(PYTHON) -m pipdir.mismatch build/mismatch_100 --samples $(MISMATCH_SAMPLES) --command "$(call MISMATCH_SIM,{bench})" \
+		--record doc/mismatch_100.md --plot doc/datasheet/mismatch_margin.png
 
 clean:
 	rm -rf build

@@ -69,8 +69,8 @@ def corners(config):
     return found
 
 
-def rows(config, root):
-    """Every [[spec]] row with a min or a max, from the configuration and the files that it includes, innermost first."""
+def spec_entries(config, root):
+    """(file, entry) for every [[spec]] entry of the configuration and the files that it includes, innermost first."""
     files, path = [], Path(config)
     while path is not None:
         if path in [known for known, _ in files]:
@@ -78,16 +78,20 @@ def rows(config, root):
         data = read_toml(path)
         files.append((path, data))
         path = Path(root) / data["include"] if "include" in data else None
+    return [(path, spec) for path, data in reversed(files) for spec in data.get("spec", [])]
+
+
+def rows(config, root):
+    """Every [[spec]] row with a min or a max, innermost file first."""
     found = []
-    for path, data in reversed(files):
-        for spec in data.get("spec", []):
-            if "min" not in spec and "max" not in spec:
-                continue
-            try:
-                found.append(Row(spec["name"], spec["figure"], spec.get("min"), spec.get("max"), spec.get("unit", ""),
-                                 spec.get("statistic")))
-            except KeyError as error:
-                raise ValueError(f"{path}: a row lacks {error}") from None
+    for path, spec in spec_entries(config, root):
+        if "min" not in spec and "max" not in spec:
+            continue
+        try:
+            found.append(Row(spec["name"], spec["figure"], spec.get("min"), spec.get("max"), spec.get("unit", ""),
+                             spec.get("statistic")))
+        except KeyError as error:
+            raise ValueError(f"{path}: a row lacks {error}") from None
     return found
 
 
