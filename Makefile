@@ -58,6 +58,16 @@ double-pulse-plot: $(PYTHON) layout
 	signoff sim signoff/pipdir.toml double_pulse --corner tt
 	$(PYTHON) -m pipdir.double_pulse_plot build/signoff/pipdir.sim.double_pulse/spec/double_pulse/tt doc/double_pulse.png
 
+# The datasheet's plots, from the folder of a whole sign-off run (where CI leaves it by default). RUN_NAME names the
+# run in every title. Without MODEL_SWEEP, the CSV of the model's transit sweep, the transit plot says that it has none.
+RUN ?= build/signoff/pipdir
+RUN_NAME ?= CI run of commit $(shell git rev-parse --short HEAD)
+MODEL_SWEEP ?=
+
+datasheet-plots: $(PYTHON)
+	$(PYTHON) -m pipdir.datasheet_plots $(RUN) doc/datasheet --run-name "$(RUN_NAME)" --scan doc/double_pulse_scan.md \
+		$(if $(MODEL_SWEEP),--model-sweep $(MODEL_SWEEP))
+
 # Outside CI: both mismatch benches at tt with 100 samples, recorded in doc/mismatch_100.md. A run that fails stays
 # in the record, so make goes on past it.
 MISMATCH_SAMPLES := 100

@@ -14,19 +14,21 @@ TRACES = [("classic", "classic vdif, stage without hold-off"), ("product", "clas
           ("merged", "PIPDIR front end, stage without hold-off")]
 
 
-def draw(folder, output):
+def draw(folder, output, source="", size=(7, 5)):
+    """The plot of one run; source, where given, is a second title line that names the run."""
     run = double_pulse.load(folder)
     found = double_pulse.figures(folder)
     cross, supply = run.meta["cross"], run.meta["supply"]
     milliseconds = (run.time - cross) * 1e3
     shown = (milliseconds > -3) & (milliseconds < 13)
 
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), gridspec_kw={"height_ratios": [1, 1.3]})
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=size, gridspec_kw={"height_ratios": [1, 1.3]})
     top.plot(milliseconds[shown], run.classic_vdif[shown] * 1e3, label="classic vdif")
     top.plot(milliseconds[shown], run.vdif[shown] * 1e3, label="PIPDIR vdif")
     top.set_ylabel("vdif (mV)")
     top.legend(loc="upper right", fontsize="small")
-    top.set_title(f"falling 74% edge, {run.meta['transit'] * 1e3:g} ms transit, 1 nA")
+    title = f"falling 74% edge, {run.meta['transit'] * 1e3:g} ms transit, 1 nA"
+    top.set_title(f"{title}\n{source}" if source else title)
 
     for offset, (name, label) in enumerate(TRACES):
         level = getattr(run, name)[shown] / supply + 1.5 * (len(TRACES) - 1 - offset)
@@ -43,6 +45,7 @@ def draw(folder, output):
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=80)
+    plt.close(figure)
 
 
 if __name__ == "__main__":

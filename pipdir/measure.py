@@ -158,16 +158,20 @@ def crossover(frequency, loop):
     return float(np.exp(low + share * (high - low)))
 
 
-def persistence(t, y, trigger, settled, width=0.5e-3):
-    """Time from trigger until y falls below half the level that it holds.
-
-    The held level is the largest mean over windows of the given width from settled on, so a spike
-    while the output settles does not count as the peak.
-    """
+def held_level(t, y, settled, width=0.5e-3):
+    """The largest mean of y over windows of the given width from settled on, so a spike while the output
+    settles does not count as the peak."""
     t, y = _check(t, y)
     held = max(block_means(t, y, settled, t[-1], width))
     if held <= 0:
         raise NoFigure("the output holds no current of the triggered sign")
+    return held
+
+
+def persistence(t, y, trigger, settled, width=0.5e-3):
+    """Time from trigger until y falls below half its held level."""
+    t, y = _check(t, y)
+    held = held_level(t, y, settled, width)
     after = t >= settled
     late_time, late = t[after], y[after]
     if late[0] < held / 2:

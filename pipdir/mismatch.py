@@ -7,6 +7,7 @@ import math
 import re
 import subprocess
 import sys
+import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,6 +23,7 @@ from pipdir import crossed
 MARGINS = {"mc_edge": "edge_margin", "mc_flicker": "flicker_margin"}
 SAMPLE = re.compile(r"^(?:(.+)_)?sample_(\d+)$")
 RUN_INPUTS = ["benches", "cells", "signoff", "pipdir"]
+NAMED = 5  # a pulse count held by this many samples or fewer names them
 
 
 @dataclass
@@ -129,7 +131,7 @@ def stat_line(margin, label, found, total, where):
 
 
 def row_lines(found, rows, samples):
-    lines = ["| Row | Limit | Point | Samples that hold |", "|---|---|---|---|"]
+    lines = ["| Row | Limit | Point | Samples that hold | Samples that miss |", "|---|---|---|---|---|"]
     for bench, listed in found.items():
         for row in rows:
             if row.figure != f"{bench}.pulses":
@@ -137,7 +139,22 @@ def row_lines(found, rows, samples):
             for point in listed:
                 counts = point.values("pulses")
                 holding = sum(row.holds([count]) for _, count in counts)
-                lines.append(f"| {row.name} | pulses {row.limit()} | {point.label} | {holding} of {samples} |")
+                missing = ", ".join(str(sample) for sample, count in counts if not row.holds([count]))
+                lines.append(f"| {row.name} | pulses {row.limit()} | {point.label} | {holding} of {samples} | {missing} |")
+    return lines
+
+
+def count_lines(found):
+    """How many samples gave each pulse count, with the samples named where there are few of them."""
+    lines = ["| Bench | Point | Pulses | Samples |", "|---|---|---|---|"]
+    for bench, listed in found.items():
+        for point in listed:
+            groups = {}
+            for sample, count in point.values("pulses"):
+                groups.setdefault(count, []).append(sample)
+            for count, numbers in sorted(groups.items()):
+                names = f" ({', '.join(str(sample) for sample in numbers)})" if len(numbers) <= NAMED else ""
+                lines.append(f"| {bench} | {point.label} | {count:g} | {len(numbers)}{names} |")
     return lines
 
 
@@ -189,6 +206,8 @@ def record(found, rows, samples, corner, day, commit, command, out):
         "",
         *row_lines(found, rows, samples),
         "",
+        *count_lines(found),
+        "",
     ]
     if failed:
         lines += ["Runs without a figure:", "", "| Bench | Point | Sample | Reason |", "|---|---|---|---|"]
@@ -219,7 +238,7 @@ def plot(found, samples, corner, caption, output):
         axis.set_ylabel("samples")
         axis.yaxis.set_major_locator(MaxNLocator(integer=True))
         axis.legend(fontsize="small")
-    figure.suptitle(f"{samples} mismatch samples at {corner}, schematic core\n{caption}", fontsize="medium")
+    figure.suptitle(f"{samples} mismatch samples at {corner}, schematic core\n" + textwrap.fill(caption, 110), fontsize="medium")
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=80)

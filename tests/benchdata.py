@@ -82,3 +82,45 @@ def write_ac(folder, frequency, columns):
             for f, *values in zip(frequency, *columns.values())]
     (folder / "ac.txt").write_text(f"frequency {names}\n" + "\n".join(rows) + "\n")
     return folder
+
+
+# DOUBLE PULSE BENCH
+CROSS = 40e-3
+TRANSIT = 15e-3
+
+
+def bump(time, centre, height):
+    return height * np.exp(-((time - centre) / 0.2e-3) ** 2)
+
+
+def free_node(time, releases):
+    """free is low from each (fall, rise) pair's fall to its rise: the power-up blanking and each hold-off."""
+    level = np.full_like(time, VDD)
+    for fall, rise in releases:
+        level[(time >= fall) & (time < rise)] = 0.0
+    return level
+
+
+def double_pulse_run(folder, classic, product, releases, merged, bumps=((40.3e-3, 0.1),), transit=TRANSIT):
+    time = np.arange(0, 60e-3, 10e-6)
+    classic_vdif = 0.2 + sum(bump(time, centre, height) for centre, height in bumps)
+    columns = {"time": time, "v(hit)": logic(time, classic), "v(pulse)": logic(time, product),
+               "v(xthr.free)": free_node(time, releases), "v(merged)": logic(time, merged),
+               "v(vdif_classic)": classic_vdif, "v(xclassic.vpr)": 0.9 + 0 * time, "v(vdif)": 0.2 + 0 * time,
+               "v(vpr)": 0.6 + 0 * time}
+    return write_table(folder, columns, {"cross": CROSS, "supply": VDD, "transit": transit})
+
+
+# Power-up blanking ends at 10 ms; the hold-off from the pulse at 40.3 ms ends at 50.5 ms.
+RELEASES = [(0, 10e-3), (40.3e-3, 50.5e-3)]
+
+
+# OUTPUT CURRENT AND PERSISTENCE BENCHES
+def output_run(folder, sign, level, names):
+    """The triggered direction node charges at 5 ms; the output holds level from 5.1 ms and decays to 0 from 15 to 35 ms."""
+    time = np.arange(0, 45e-3, 10e-6)
+    held = np.interp(time, [0, 5e-3, 5.1e-3, 15e-3, 35e-3, 45e-3], [0, 0, level, level, 0, 0])
+    node = np.interp(time, [0, 5e-3, 5.1e-3, 45e-3], [0, 0, VDD, 0.2])
+    columns = {"time": time, "i(v.xsense.vsense)": sign * held, "v(vright)": node if sign > 0 else 0 * time,
+               "v(vleft)": node if sign < 0 else 0 * time}
+    return write_table(folder, columns, names)

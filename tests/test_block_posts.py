@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benchdata import VDD, logic, run_post, write_ac, write_table
+from benchdata import CROSS, RELEASES, VDD, double_pulse_run, logic, output_run, run_post, write_ac, write_table
 
 
 # PHOTORECEPTOR LOOP
@@ -117,36 +117,6 @@ def test_diff_loop_refuses_a_zero_threshold_current(tmp_path):
 
 
 # DOUBLE PULSE
-CROSS = 40e-3
-TRANSIT = 15e-3
-
-
-def bump(time, centre, height):
-    return height * np.exp(-((time - centre) / 0.2e-3) ** 2)
-
-
-def free_node(time, releases):
-    """free is low from each (fall, rise) pair's fall to its rise: the power-up blanking and each hold-off."""
-    level = np.full_like(time, VDD)
-    for fall, rise in releases:
-        level[(time >= fall) & (time < rise)] = 0.0
-    return level
-
-
-def double_pulse_run(folder, classic, product, releases, merged, bumps=((40.3e-3, 0.1),), transit=TRANSIT):
-    time = np.arange(0, 60e-3, 10e-6)
-    classic_vdif = 0.2 + sum(bump(time, centre, height) for centre, height in bumps)
-    columns = {"time": time, "v(hit)": logic(time, classic), "v(pulse)": logic(time, product),
-               "v(xthr.free)": free_node(time, releases), "v(merged)": logic(time, merged),
-               "v(vdif_classic)": classic_vdif, "v(xclassic.vpr)": 0.9 + 0 * time, "v(vdif)": 0.2 + 0 * time,
-               "v(vpr)": 0.6 + 0 * time}
-    return write_table(folder, columns, {"cross": CROSS, "supply": VDD, "transit": transit})
-
-
-# Power-up blanking ends at 10 ms; the hold-off from the pulse at 40.3 ms ends at 50.5 ms.
-RELEASES = [(0, 10e-3), (40.3e-3, 50.5e-3)]
-
-
 def test_double_pulse_times_both_classic_pulses_the_holdoff_and_the_merged_pulse(tmp_path):
     folder = double_pulse_run(tmp_path / "run", [(40.3e-3, 40.6e-3), (42e-3, 43.5e-3)], [(40.3e-3, 40.45e-3)], RELEASES,
                               [(40.4e-3, 42.2e-3)])
@@ -274,16 +244,6 @@ def test_double_pulse_plot_writes_a_small_png(tmp_path):
 
 
 # OUTPUT CURRENT AND PERSISTENCE
-def output_run(folder, sign, level, names):
-    """The triggered direction node charges at 5 ms; the output holds level from 5.1 ms and decays to 0 from 15 to 35 ms."""
-    time = np.arange(0, 45e-3, 10e-6)
-    held = np.interp(time, [0, 5e-3, 5.1e-3, 15e-3, 35e-3, 45e-3], [0, 0, level, level, 0, 0])
-    node = np.interp(time, [0, 5e-3, 5.1e-3, 45e-3], [0, 0, VDD, 0.2])
-    columns = {"time": time, "i(v.xsense.vsense)": sign * held, "v(vright)": node if sign > 0 else 0 * time,
-               "v(vleft)": node if sign < 0 else 0 * time}
-    return write_table(folder, columns, names)
-
-
 @pytest.mark.parametrize("sign", [1, -1])
 def test_iout_takes_the_triggered_sign(tmp_path, sign):
     folder = output_run(tmp_path / "run", sign, 100e-9, {"trigger_end": 5.1e-3, "idle_stop": 4e-3, "supply": VDD, "sign": sign})
@@ -309,6 +269,12 @@ def test_persist_from_trigger_to_half_the_held_level(tmp_path, sign):
 def test_persist_fails_on_the_wrong_sign(tmp_path):
     folder = output_run(tmp_path / "run", -1, 100e-9, {"trigger": 5e-3, "settled": 5.6e-3, "sign": 1})
     assert run_post("persist", folder)[0] == 1
+
+
+def test_persist_fails_without_its_settling_time(tmp_path):
+    folder = output_run(tmp_path / "run", 1, 100e-9, {"trigger": 5e-3, "sign": 1})
+    code, figures, error = run_post("persist", folder)
+    assert code == 1 and not figures and "settled" in error
 
 
 # FACILITATION WINDOW

@@ -68,6 +68,17 @@ def test_statistics_of_known_margins():
     assert found["below"] == 1 and found["count"] == 3
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_pulse_counts_name_few_samples_in_either_order(tmp_path, monkeypatch, order):
+    project(tmp_path)
+    fill(tmp_path, edge={"polarity_1": [1.5, 1.6, 1.7], "polarity_-1": [2.0, 2.0, 2.0]}, edge_pulses=(2, 1, 1)[::order])
+    monkeypatch.setattr(mismatch, "NAMED", 1)
+    text = make_record(tmp_path, monkeypatch)
+    twice = 1 if order == 1 else 3
+    assert f"| mc_edge | polarity=1 | 1 | 2 |\n| mc_edge | polarity=1 | 2 | 1 ({twice}) |" in text
+    assert "| mismatch_fires | pulses at least 1 | polarity=1 | 3 of 3 |  |" in text
+
+
 def test_statistics_of_one_value_has_no_sigma_and_of_none_is_none():
     assert math.isnan(mismatch.statistics([(1, 2.0)])["sigma"])
     assert mismatch.statistics([]) is None
@@ -83,8 +94,10 @@ def test_record_of_known_runs(tmp_path, monkeypatch):
     assert "| edge_margin | polarity=1 | 3 of 3 | 0.800 | 2 | 1.500 | 0.700 | 1 |" in text
     assert "| edge_margin | polarity=-1 | 3 of 3 | 2.000 | 1 | 2.000 | 0.000 | 0 |" in text
     assert "| flicker_margin | ibg=10n | 3 of 3 | 1.200 | 1 | 1.533 | 0.306 | 0 |" in text
-    assert "| mismatch_fires | pulses at least 1 | polarity=1 | 2 of 3 |" in text
-    assert "| mismatch_silent | pulses at most 0 | ibg=100p | 3 of 3 |" in text
+    assert "| mismatch_fires | pulses at least 1 | polarity=1 | 2 of 3 | 2 |" in text
+    assert "| mismatch_silent | pulses at most 0 | ibg=100p | 3 of 3 |  |" in text
+    assert "| mc_edge | polarity=1 | 0 | 1 (2) |\n| mc_edge | polarity=1 | 1 | 2 (1, 3) |" in text
+    assert "| mc_flicker | ibg=10n | 0 | 3 (1, 2, 3) |" in text
     assert "| 2 | 0 | 0.800 | 0 | 2.000 |" in text
     assert "Every run printed its figures." in text
     assert matplotlib.image.imread(tmp_path / "doc" / "margin.png").shape[:2] == (500, 800)
@@ -113,7 +126,7 @@ def test_failed_and_missing_runs_are_recorded_and_fail(tmp_path, monkeypatch):
     assert "| mc_edge | polarity=1 | 2 | the read edge leaves the threshold amplifier at 1.2 V, so the stage never trips |" in text
     assert "| mc_flicker | ibg=10n | 3 | not run: no run folder |" in text
     assert "| edge_margin | polarity=1 | 2 of 3 | 1.500 | 1 | 1.850 |" in text
-    assert "| mismatch_silent | pulses at most 0 | ibg=10n | 2 of 3 |" in text
+    assert "| mismatch_silent | pulses at most 0 | ibg=10n | 2 of 3 |  |" in text
     assert "| 2 | no figure | no figure |" in text
 
 
