@@ -69,10 +69,10 @@ double-pulse-plot: $(PYTHON) layout
 	$(PYTHON) -m pipdir.double_pulse_plot build/signoff/pipdir.sim.double_pulse/spec/double_pulse/tt doc/double_pulse.png
 
 # The datasheet's plots, from the folder of a whole sign-off run (where CI leaves it by default). RUN_NAME names the
-# run in every title. Without MODEL_SWEEP, the CSV of the model's transit sweep, the transit plot says that it has none.
+# run in every title. MODEL_SWEEP is the model's transit sweep at the typical corner from the same run.
 RUN ?= build/signoff/pipdir
 RUN_NAME ?= CI run of commit $(shell git rev-parse --short HEAD)
-MODEL_SWEEP ?=
+MODEL_SWEEP ?= $(RUN)/spec/model_sweep/tt/model_sweep.csv
 
 datasheet-plots: $(PYTHON)
 	$(PYTHON) -m pipdir.datasheet_plots $(RUN) doc/datasheet --run-name "$(RUN_NAME)" --scan doc/double_pulse_scan.md \

@@ -48,6 +48,7 @@ class Value:
 class Sweep:
     source: str
     curves: dict = field(default_factory=dict)
+    classic: dict = field(default_factory=dict)
 
 
 # INPUTS
@@ -144,12 +145,20 @@ def read_sweep(path):
                              "not 1 or -1, no background or a dir_na that is not finite")
         key = (int(direction), int(polarity), entry["ibg"])
         sweep.curves.setdefault(key, []).append((transit, dir_na))
+        if "classic_dir_na" in entry:
+            try:
+                classic = float(entry["classic_dir_na"])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: classic_dir_na is not a number") from None
+            sweep.classic.setdefault(key, []).append((transit, classic))
     if not sweep.curves:
         raise ValueError(f"{path}: no rows")
     for key, points in sweep.curves.items():
         transits = [transit for transit, _ in points]
         if len(set(transits)) != len(transits):
             raise ValueError(f"{path}: a transit appears twice for direction={key[0]} polarity={key[1]} ibg={key[2]}")
+        points.sort()
+    for points in sweep.classic.values():
         points.sort()
     return sweep
 
@@ -249,10 +258,10 @@ def double_pulse(values, run, run_name, output):
         raise ValueError(f"{folder}: {error}") from None
 
 
-def worst(sweep):
+def worst(sweep, curves=None):
     """(transit, lowest dir_na of every curve there), by transit."""
     lowest = {}
-    for points in sweep.curves.values():
+    for points in (sweep.curves if curves is None else curves).values():
         for transit_ms, dir_na in points:
             lowest[transit_ms] = min(dir_na, lowest.get(transit_ms, math.inf))
     return sorted(lowest.items())
@@ -267,6 +276,10 @@ def transit(values, onset, sweep, run_name, output):
         ordered = worst(sweep)
         axis.plot([point[0] for point in ordered], [point[1] for point in ordered], color="black", linewidth=2,
                   label="model, worst at each transit")
+        if sweep.classic:
+            classic = worst(sweep, sweep.classic)
+            axis.plot([point[0] for point in classic], [point[1] for point in classic], color="black", linewidth=1.5,
+                      linestyle="--", label="model without hold-off (classic stage), worst")
     transistors = row_values(values, "sign_2ms") + row_values(values, "sign_50ms")
     names = corners(transistors)
     for index, corner in enumerate(names):
