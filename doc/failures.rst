@@ -156,6 +156,17 @@ Classic reference: differentiator
    30 to 60 us and the stage did not fall between them. An svt nFET follower
    and a 4x4 um MIM give gaps of 0.22 to 0.46 ms.
 
+Extra pulses in 100 mismatch samples
+   CI's 20 samples hold both mismatch rows, but in 100 samples at tt (make
+   mismatch-100, doc/mismatch_100.md) sample 54 fires twice in the 10 nA
+   flicker, and samples 54 and 99 fire again about 11.2 ms after their first
+   pulse on the 50 ms edge, just after the hold-off ends. In sample 54 the
+   threshold stage's own mirror (xmirror) carries 1.28 times the current of
+   the differentiator's diode (xdif), so the stage sits at its threshold in the
+   flicker. The detection margins take the current of xdif and leave that pair
+   out. The cause of the second pulse on the edge is not traced, and neither
+   case is fixed. It stands on the open list.
+
 FTC
 ---
 

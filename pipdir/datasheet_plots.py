@@ -295,7 +295,7 @@ def transit(values, onset, sweep, run_name, output):
     axis.set_ylim(0, None)
     axis.set_xlabel("transit time (ms)")
     axis.set_ylabel("iout in the edge direction (nA)")
-    model = f"model sweep {sweep.source}" if sweep else "no model sweep given"
+    model = f"model sweep at {Path(sweep.source).parent.name}" if sweep else "no model sweep given"
     axis.set_title(f"Output in the edge direction against transit, {model}\n"
                    f"transistors: sign_2ms and sign_50ms rows, {run_name}, {views(transistors)}", fontsize="medium")
     axis.legend(loc="lower left", fontsize="x-small", ncol=2)

@@ -4,7 +4,7 @@ PIPDIR is one axis of a direction-of-motion pixel for a focal-plane motion array
 
 ## Key parameters
 
-Figures are worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), from the CI run of 2026-12-20 on commit b0cc6e4. Each says whether it comes from the extracted core or the schematic.
+Figures are worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), from the CI run of 2026-12-21 on commit 995cf5d, whose transistor figures equal those of the CI run of commit b0cc6e4. Each says whether it comes from the extracted core, the schematic or the model.
 
 | Parameter | Value | Condition |
 |---|---|---|
@@ -18,6 +18,7 @@ Figures are worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) a
 | Threshold | 17 pA | rectified differentiator current |
 | Power | 0.040 uW | one drawn core with its own drawn bias references, 100 pA, tt (extracted) |
 | Core | 72 MOSFETs, 16 MIM capacitors, 70.6 um x 75.2 um | bias block of 11 MOSFETs shared by a row |
+| Model persistence | within 5.9% of the transistors' | Verilog-A model with parameters from the blocks at each corner (model) |
 
 ## Signals
 
@@ -95,57 +96,54 @@ Magic extracts each unit of a device drawn with m > 1, and each dummy, as a tran
 
 ## Results
 
-Every row of `signoff/pipdir.toml` from the CI run of 2026-12-20 (`.ci/run` on a clean clone of commit b0cc6e4, `signoff run signoff/pipdir.toml`, verdict SIGNOFF OPEN: the one miss, model_persistence, is on the open list). Each figure is the worst over the corners and points that its row names. The View column says whether the row's bench simulated three extracted cores (or one, for flicker and power) or the blocks' schematics.
+The [datasheet](doc/datasheet.md) lists every row of both sign-off configurations with its worst figure, its corner and point, its view and its run, with the main curves. The CI run of 2026-12-21 (`.ci/run` on a clean clone of commit 995cf5d) ended in SIGNOFF PASS for both `signoff/pipdir.toml` and `signoff/pixel.toml`, with every planted fault caught. In short, with the worst over tt, ss_cold and ff_hot:
 
-| Row | Limit | Worst | Where | View |
-|---|---|---|---|---|
-| function_typical: middle output in the edge direction, 10 ms transit, 1 nA | at least 50 nA | 103.6 nA | tt, rightward | extracted |
-| function_corners: the same at every corner | at least 50 nA | 100.5 nA | ss_cold, rightward | extracted |
-| sign_2ms: correct sign at 2 ms transit under supply ripple | at least 50 nA | 98.7 nA | ss_cold, rightward, 10 nA, rising | extracted |
-| sign_50ms: correct sign at 50 ms transit | at least 50 nA | 98.8 nA | ss_cold, rightward, 10 nA, rising | extracted |
-| one_pulse_per_edge: pulses per edge of a bar at 2 ms transit | exactly 1 | 1 | every corner | extracted |
-| flicker_no_pulse: pulses in 20 ms of 10% 120 Hz flicker under ripple | 0 | 0 | every corner | extracted |
-| flicker_iout: largest 1 ms mean of \|iout\| in the same runs | at most 5 nA | 0.0053 nA | ff_hot, 100 pA | extracted |
-| output_current: triggered output into 0.6 to 1.2 V | 75 to 125 nA | 99.4 to 108.2 nA | ff_hot, 0 C, 1.2 V | schematic |
-| persistence: output above half its level | 10 to 30 ms | 15.6 to 18.0 ms | ss_cold, 0 C | schematic |
-| mismatch_fires: 20 samples fire on a 50 ms transit edge | at least 1 pulse | 1 in each of 80 runs | tt | schematic |
-| mismatch_silent: 20 samples in 20 ms of flicker | 0 pulses | 0 in each of 40 runs | tt | schematic |
-| power: one core with its bias references at 100 pA | at most 0.7 uW | 0.040 uW | tt | extracted |
-| photoreceptor_phase_margin | at least 45 degrees | 83.0 degrees | ff_hot, 100 pA | schematic |
-| differentiator_phase_margin | at least 45 degrees | 88.3 degrees | ff_hot, 10 nA, falling | schematic |
-| startup_sign: edge 100 ms after a 1 ms supply ramp at 100 pA | at least 50 nA | 100.5 nA | ss_cold, rightward | extracted |
-| double_pulse_classic: classic detector, stage without hold-off | at least 2 pulses | 2 | tt, 26 ms transit | schematic |
-| double_pulse_removed: the same edge, stage with hold-off | exactly 1 | 1 | tt | schematic |
-| model_persistence | at most 15% | not built | | |
-| model_speed_range (stretch) | at least 50 nA | not built | | |
+| Row of the specification | Limit | Worst | View |
+|---|---|---|---|
+| function_typical, function_corners: middle output in the edge direction, 10 ms transit | at least 50 nA | 100.5 nA | extracted |
+| sign_2ms: 2 ms transit under 50 mV 1 MHz supply ripple | at least 50 nA | 98.7 nA | extracted |
+| sign_50ms: 50 ms transit | at least 50 nA | 98.8 nA | extracted |
+| one_pulse_per_edge: bar at 2 ms transit | exactly 1 | 1 | extracted |
+| flicker_no_pulse, flicker_iout: 10% 120 Hz flicker under ripple | 0 pulses, at most 5 nA | 0, 0.0053 nA | extracted |
+| output_current: into 0.6 to 1.2 V | 75 to 125 nA | 99.4 to 108.2 nA | schematic |
+| persistence | 10 to 30 ms | 15.6 to 18.0 ms | schematic |
+| mismatch_fires, mismatch_silent: 20 samples at tt | every sample fires, none in flicker | met | schematic |
+| power at 100 pA, tt | at most 0.7 uW | 0.040 uW | extracted |
+| photoreceptor and differentiator phase margin | at least 45 degrees | 83.0, 88.3 degrees | schematic |
+| startup_sign: edge 100 ms after a supply ramp | at least 50 nA | 100.5 nA | extracted |
+| double_pulse_classic, double_pulse_removed: 26 ms falling edge, tt | 2 or more, then 1 | 2, then 1 | schematic |
+| model_persistence: model against transistors | at most 15% | 5.9% | model |
+| model_speed_range (stretch): 1 to 100 ms transit | at least 50 nA | 0 nA from 80 ms (70 ms at ff_hot) | model |
 
-The project's own rows cover cases of the design review that no row of the specification covers.
+`signoff/pending` lists every open item with its reason: the stretch row model_speed_range, the core's area against the plan, CI's run time against the specification's aim, and the extra pulses that two of 100 mismatch samples give outside CI.
 
-| Row | Limit | Worst | Where | View |
-|---|---|---|---|---|
-| mismatch_latency_spread: sigma of one core's latency, 2 ms transit, 20 samples | at most 0.0707 ms | 0.040 ms | tt, 100 pA, rising | schematic |
-| mismatch_pulse_width: each sample's pulse on the same edge | at most 1 ms | 0.30 ms | tt, 100 pA, falling | schematic |
-| pr_swing_top: highest vpr, rising edge at 10 nA | at most 0.95 V | 0.903 V | ss_cold | schematic |
-| pr_swing_bottom: lowest vpr, falling edge at 100 pA | at least 0.18 V | 0.1887 V | ff_hot | schematic |
-| pr_step_overshoot: photoreceptor step at 26 pA | at most 1.4% | 0.70% | ff_hot | schematic |
-| pulse_latency: pulse after the crossing, 2 ms transit under ripple | at most 1 ms | 0.78 ms | ff_hot, leftward, 100 pA, rising | extracted |
-| latency_spread: B against C at 100 pA | at most 0.3 ms | 0.012 ms | ff_hot, rightward, rising | extracted |
-| startup_quiet: pulses between supply ramp and edge | 0 | 0 | every corner | extracted |
-| startup_unfacilitated: fac below VDD when the edge arrives | at most 100 mV | 0.0002 mV | ff_hot | extracted |
-| facilitation_open: direction node after a trigger 55 ms into the window | within 200 mV of VDD | 0.062 mV | ff_hot, 0 C | schematic |
-| facilitation_open_left: the left neighbour's node in the same window | within 200 mV of VDD | 0.062 mV | ff_hot, 0 C | schematic |
-| facilitation_closed: direction node after a 1 ms trigger at 85 ms | at most 0.3 V | 0.005 V | ff_hot, 70 C | schematic |
-| holdoff_outlasts_classic: hold-off end after the classic second pulse's end | more than 0 ms | 7.7 ms | tt | schematic |
-| sign_50ms_hot_low_supply: sign at 50 ms transit, 70 C and 1.62 V | at least 50 nA | 100.5 nA | ff process, rightward, 100 pA, rising | extracted |
-| holdoff_cycle_charge: supply charge of one pulse and hold-off | at most 18 nC | 8.5 nC | ff_hot | schematic |
+## Model
 
-Against the schematic figures of the CI run of commit 57314af, the pulse latency of the extracted cores rose from 0.56 ms to 0.78 ms (the limit is 1 ms), the flicker output from 0.0025 nA to 0.0053 nA, and the worst output current of every extracted row moved by less than 1 nA. The extracted core has 757 fF of wiring capacitance (a 46 fF share of it across the differentiator's capacitor, 35 fF on vpr), where the schematic core carried 71 fF of estimated wire loads. We have not traced which of these sets the longer latency.
+`model/pixel.va` is a Verilog-A model of one core with the core's 18 ports and continuous equations only, because OpenVAF compiles no event: a log photoreceptor with its transient gain and slow adaptation, the differentiator as a rectified derivative of vpr, the threshold and hold-off as logistic functions of capacitor states, the facilitation and direction nodes with their leaks, and a tanh-steered output current (`doc/model.md`). `make model` compiles it into `build/model/pixel.osdi`, which is never committed.
 
-`signoff run signoff/pixel.toml` passed in the same run (SIGNOFF PASS: DRC, LVS, extraction and power on the drawn core). `signoff/pending` lists every open item with its reason: the Verilog-A model and its two rows, the planted faults, the core's area against the plan, and CI's run time against the specification's aim.
+Two command benches of `signoff/pipdir.toml` run it at each corner. Each first simulates the blocks with the bias block through the corner's header and cell netlist and takes the model's parameters from them: the threshold current, the hold-off, facilitation and direction leaks, the tail current and the input level at which the output amplifier starves, the capacitances of the hold, facilitation and direction nodes and of the differentiating capacitor, the photoreceptor's transient gain and slope factor (`pipdir/model_params.py`).
+
+- model_agree also runs the FTC and output amplifier under the persistence bench's stimulus, and the model under the same sequence at its ports, in both directions, and prints persist_err_pct, the larger error of the model's persistence against the transistors'. In the CI run it was 5.6% at tt, 5.9% at ss_cold and 5.4% at ff_hot, with the model about 5.5% short in both directions (datasheet, Model agreement).
+- model_sweep runs a row of three model pixels over transit times from 1 to 100 ms, in both directions and polarities, at 100 pA and 10 nA, with the hold-off and without it (the classic stage), and writes every point to `model_sweep.csv` in its run folder. It prints the worst dir_na, which the stretch row model_speed_range judges. In the CI run the model holds the sign at 99.8 nA or more from 1 to 70 ms at tt and ss_cold and from 1 to 50 ms at ff_hot, and gives 0 nA beyond, where the facilitation window (62 to 79 ms in the transistor core) has closed, so the stretch row is missed. Without the hold-off the model loses the sign at 1 ms and weakens it at 2 ms (`doc/model.md`, Transit sweep).
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. `signoff run` applies it to a copy of the project, reruns the check that it names and requires that check to fail where the clean project passes.
+
+| Fault | Slip | Caught by | In the CI run |
+|---|---|---|---|
+| tail_length | the output amplifier's tail drawn at l=1, not the l=4 of the nb_out reference | spec:output_current of `signoff/pipdir.toml` | caught: 224 to 283 nA at every point |
+| direction_leak_length | the rightward direction leak drawn at l=2, not the l=8 of the nb_leak reference | spec:persistence | caught: 4.49 ms rightward at ss_cold, 70 C |
+| direction_leak_length_model | the same patch, seen by the model, whose one leak current is taken from vright | spec:model_persistence | caught: 74 to 77% at every corner |
+| mim_plate_tap | the FTC layout leaves out the tap from xcright's top plate to vright | lvs:pixel of `signoff/pixel.toml` (the GDS alone is redrawn) | caught: the plate is a net of its own |
+
+## Logic
+
+PIPDIR has no clocked logic, so no logic bench, reset test or digital flow is built.
 
 ## Tools and commands
 
-The project needs ngspice (45), Magic, netgen and KLayout, Python 3 with the packages of `requirements.txt`, and `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and judges each figure against the specification's limits in `signoff/pipdir.limits.toml`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`.
+The project needs ngspice (45), OpenVAF, Magic, netgen and KLayout, Python 3 with the packages of `requirements.txt`, and `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and judges each figure against the specification's limits in `signoff/pipdir.limits.toml`. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -158,8 +156,10 @@ The project needs ngspice (45), Magic, netgen and KLayout, Python 3 with the pac
 | `make crossed` | runs each block's shortest bench at the four crossed corners of `benches/crossed.toml` (outside CI) and writes `doc/crossed_corners.md` |
 | `make double-pulse-scan` | runs the double-pulse bench over transit at tt (outside CI) and writes `doc/double_pulse_scan.md` |
 | `make double-pulse-plot` | runs the double-pulse bench at tt and writes `doc/double_pulse.png` |
+| `make datasheet-plots` | draws the datasheet's plots into `doc/datasheet/` from a whole sign-off run (`RUN`, by default `build/signoff/pipdir`, where `.ci/run` leaves it, and `RUN_NAME` for the titles) |
+| `make mismatch-100` | runs both mismatch benches at tt with 100 samples (outside CI) and writes `doc/mismatch_100.md` and `doc/datasheet/mismatch_margin.png` |
 
-Both `make demo` and `make test` build the Python environment from `requirements.txt` in `build/venv` first. Each generated document is committed with its generator: `doc/row_function.png` (`pipdir/demo.py`, from three extracted cores at tt, made at commit b0cc6e4), `doc/layout.png` (`layout/render.py`), `doc/crossed_corners.md` (`pipdir/crossed.py`), `doc/double_pulse_scan.md` (`pipdir/double_pulse_scan.py`) and `doc/double_pulse.png` (`pipdir/double_pulse_plot.py`).
+Both `make demo` and `make test` build the Python environment from `requirements.txt` in `build/venv` first. Each generated document is committed with its generator: `doc/row_function.png` (`pipdir/demo.py`, from three extracted cores at tt, made at commit b0cc6e4), `doc/layout.png` (`layout/render.py`), `doc/crossed_corners.md` (`pipdir/crossed.py`), `doc/double_pulse_scan.md` (`pipdir/double_pulse_scan.py`), `doc/double_pulse.png` (`pipdir/double_pulse_plot.py`), the plots in `doc/datasheet/` (`pipdir/datasheet_plots.py`, and `pipdir/mismatch.py` for the mismatch histograms) and `doc/mismatch_100.md` (`pipdir/mismatch.py`).
 
 ![Row at tt](doc/row_function.png)
 
@@ -177,7 +177,7 @@ The two mismatch benches print, beside each sample's pulse count, how far its ow
 | flicker_margin | 1.20 | tt, 10 nA |
 | vpr_min_v | 0.358 V | tt, 100 pA, 50 ms transit, falling edge |
 
-These come from the CI run of commit b0cc6e4, on the schematic core with its estimated wire loads (`benches/include/core.spice`). The CI run of commit 57314af, before the core moved into that file, gave 1.36, 1.27 and 0.357 V. We have not traced what lowered flicker_margin.
+These come from the CI runs of commits b0cc6e4 and 995cf5d (equal figures), on the schematic core with its estimated wire loads (`benches/include/core.spice`). The CI run of commit 57314af, before the core moved into that file, gave 1.36, 1.27 and 0.357 V. We have not traced what lowered flicker_margin. With 100 samples (`make mismatch-100`, `doc/mismatch_100.md`) the smallest margins are 1.317 and 1.187, yet sample 54 fires twice in the 10 nA flicker, because its threshold mirror carries 1.28 times the current of xdif, and samples 54 and 99 fire a second time on the 50 ms edge just after the hold-off ends (datasheet, Mismatch). Both stand on the open list.
 
 ### Double pulse and the classic detector
 
@@ -187,21 +187,23 @@ The double-pulse bench builds the classic temporal edge detector of "Pulse-Based
 
 ### Run time
 
-`.ci/run` prints the run time of each bench from the logs that `signoff` keeps: ngspice's analysis time, which is elapsed time, so with eight runs side by side it is longer than a run alone. The CI run of commit b0cc6e4 took 4,380 s (73 minutes) of wall time on 8 cores, with the row benches on extracted cores, and its runs add up to 560.2 minutes.
+`.ci/run` prints the run time of each deck bench from the logs that `signoff` keeps: ngspice's analysis time, which is elapsed time, so with eight runs side by side it is longer than a run alone. The two command benches of the model are not in that table. The CI run of commit 995cf5d took 6,785 s (113 minutes) of wall time on 8 cores, and its deck runs add up to 863.7 minutes. The CI run of commit b0cc6e4 ran the same decks on the same netlists in 4,380 s (73 minutes, 560.2 run-minutes). The decks, netlists and figures of both runs are identical, yet each sign_2ms run took 1.4 to 1.8 times as long, so the difference lies in the machine, not in the project. We have not traced it further.
 
-| Bench | Runs | Minutes | Share | One run, eight side by side |
+| Bench | Runs | Minutes | Share | One run, eight side by side (CI run of commit 995cf5d) |
 |---|---|---|---|---|
-| sign_2ms | 24 | 451.8 | 81% | 954 to 987 s at ss_cold, 1,123 to 1,185 s at tt, 1,209 to 1,297 s at ff_hot |
-| flicker | 6 | 72.0 | 13% | 692 to 758 s |
-| sign_50ms | 32 | 17.1 | 3% | |
-| bar | 6 | 4.6 | 1% | |
-| startup | 6 | 4.0 | 1% | |
-| mc_edge | 80 | 4.0 | 1% | |
-| mc_latency | 80 | 2.7 | 0% | |
-| the other 12 benches | 128 | 4.0 | 1% | |
-| all | 362 | 560.2 | | |
+| sign_2ms | 24 | 724.6 | 84% | 1,851 to 1,932 s at tt, 1,735 to 1,862 s at ss_cold, 1,720 to 1,800 s at ff_hot |
+| flicker | 6 | 94.4 | 11% | 914 to 992 s |
+| sign_50ms | 32 | 21.7 | 3% | |
+| mc_edge | 80 | 5.0 | 1% | |
+| bar | 6 | 4.5 | 1% | |
+| startup | 6 | 4.4 | 1% | |
+| mc_latency | 80 | 3.7 | 0% | |
+| the other 12 deck benches | 128 | 5.4 | 1% | |
+| all decks | 362 | 863.7 | | |
+| model_agree, model_sweep | 3 each | 5.9 | | 14 to 40 s for model_agree and 81 to 111 s for model_sweep at each corner, block simulations for the parameters included, from the times of their files |
+| planted faults | 3 | 47 s of wall time | | each reruns its one row at every corner on a copy of the project |
 
-A ripple cycle costs about 30 timepoints whatever the circuit, and each timepoint costs the whole circuit's device evaluation, so the supply-ripple benches cost their cycles times their MOSFETs. In a single-core run at tt, ngspice resolved the falling edge of each cycle in four steps and then restarted its step at a tenth of the last one, but took the rising edge in one step of about 33 ns, with no timepoint at the end of the rise. Magic extracts every unit and dummy as a device of its own, so the extracted netlists are simulated with their parallel devices joined (see Layout). The budget for the whole CI run was 90 minutes on 8 cores with the extracted row, and it took 73. The specification's own aim of 30 minutes is not met, because the 24 sign_2ms runs alone take about 55 minutes of wall time on 8 cores.
+A ripple cycle costs about 30 timepoints whatever the circuit, and each timepoint costs the whole circuit's device evaluation, so the supply-ripple benches cost their cycles times their MOSFETs. In a single-core run at tt, ngspice resolved the falling edge of each cycle in four steps and then restarted its step at a tenth of the last one, but took the rising edge in one step of about 33 ns, with no timepoint at the end of the rise. Magic extracts every unit and dummy as a device of its own, so the extracted netlists are simulated with their parallel devices joined (see Layout). The budget for the whole CI run was 90 minutes on 8 cores with the extracted row. It took 73 minutes in the CI run of commit b0cc6e4 and 113 minutes in that of commit 995cf5d, with the machine slower. The specification's own aim of 30 minutes is not met, because the 24 sign_2ms runs alone take three waves of eight runs, 55 to 95 minutes of wall time on 8 cores.
 
 | Step | sign_2ms wave (8 ss_cold runs side by side) | Whole CI run |
 |---|---|---|
@@ -210,6 +212,7 @@ A ripple cycle costs about 30 timepoints whatever the circuit, and each timepoin
 | With the current-limited facilitation discharge (227 MOSFETs), schematic | | 56 minutes, measured in CI (commit 57314af) |
 | With 30% for extraction | | 73 minutes, projected |
 | Three extracted cores with joined devices (227 MOSFETs, as on the schematic) | runs of 954 to 987 s, in CI | 73 minutes, measured in CI (commit b0cc6e4) |
+| The same, with the model benches and planted faults, machine slower | runs of 1,735 to 1,862 s, in CI | 113 minutes, measured in CI (commit 995cf5d) |
 
 ## Documents
 
@@ -217,4 +220,6 @@ A ripple cycle costs about 30 timepoints whatever the circuit, and each timepoin
 - `doc/failures.rst`: designs that failed in simulation, DRC or LVS, with cause and fix.
 - `doc/crossed_corners.md`: each block's shortest bench at the crossed corners.
 - `doc/double_pulse_scan.md`: the classic detector's pulses over transit.
+- `doc/datasheet.md`: the datasheet, with every row, its worst figure and its run, and the main curves.
 - `doc/model.md`: the Verilog-A pixel model, its parameters and its transit sweep.
+- `doc/mismatch_100.md`: both mismatch benches with 100 samples at tt.

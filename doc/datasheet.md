@@ -52,33 +52,33 @@ Each line is set by one diode-connected reference in the bias block, which is fe
 
 ## Results
 
-Every figure in the two tables below comes from the CI run of commit b0cc6e4 (`signoff run signoff/pipdir.toml` on a clean clone, 2026-12-20), except the two model rows, which have no model to measure yet. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C) and the points that its row names. A row whose limit is a range gives both ends. The View column says whether the bench simulated extracted cores (three in a row, or one with its bias block for flicker and power) or the schematics of the blocks.
+Every figure in the two tables below comes from the CI run of commit 995cf5d (`.ci/run` on a clean clone, 2026-12-21). Its 436 transistor figures are identical to those of the CI run of commit b0cc6e4 on the same circuits. Each figure is the worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C) and the points that its row names. A row whose limit is a range gives both ends. The View column says whether the bench simulated extracted cores (three in a row, or one with its bias block for flicker and power), the schematics of the blocks, or the Verilog-A model with parameters taken from the blocks at the same corner.
 
 The rows of the specification, with its locked limits:
 
 | Row | Limit | Worst | Corner and point | View | Run |
 |---|---|---|---|---|---|
-| function_typical: middle output in the edge direction, 10 ms transit, 1 nA | at least 50 nA | 103.6 nA | tt, rightward | extracted | CI, b0cc6e4 |
-| function_corners: the same at every corner | at least 50 nA | 100.5 nA | ss_cold, rightward | extracted | CI, b0cc6e4 |
-| sign_2ms: 2 ms transit, 50 mV 1 MHz supply ripple | at least 50 nA | 98.7 nA | ss_cold, rightward, 10 nA, rising | extracted | CI, b0cc6e4 |
-| sign_50ms: 50 ms transit | at least 50 nA | 98.8 nA | ss_cold, rightward, 10 nA, rising | extracted | CI, b0cc6e4 |
-| one_pulse_per_edge: pulses per edge of a bar at 2 ms transit | exactly 1 | 1 | every corner and background | extracted | CI, b0cc6e4 |
-| flicker_no_pulse: 20 ms of 10% 120 Hz flicker under ripple | 0 pulses | 0 | every corner and background | extracted | CI, b0cc6e4 |
-| flicker_iout: largest 1 ms mean of \|iout\| in the same runs | at most 5 nA | 0.0053 nA | ff_hot, 100 pA | extracted | CI, b0cc6e4 |
-| output_current: triggered output into 0.6 to 1.2 V, 0 and 70 C | 75 to 125 nA | 99.4 nA | ss_cold, rightward, 0 C, 1.2 V | schematic | CI, b0cc6e4 |
-| | | 108.2 nA | ff_hot, leftward, 0 C, 1.2 V | schematic | CI, b0cc6e4 |
-| persistence: output above half its held level, 0 and 70 C | 10 to 30 ms | 15.6 ms | ss_cold, leftward, 0 C | schematic | CI, b0cc6e4 |
-| | | 18.0 ms | ff_hot, leftward, 70 C | schematic | CI, b0cc6e4 |
-| mismatch_fires: 20 samples on a 50 ms transit edge | at least 1 pulse | 1 in each of 80 runs | tt, both polarities and backgrounds | schematic | CI, b0cc6e4 |
-| mismatch_silent: 20 samples in 20 ms of flicker | 0 pulses | 0 in each of 40 runs | tt, both backgrounds | schematic | CI, b0cc6e4 |
-| power: one core with its bias references at 100 pA | at most 0.7 uW | 0.040 uW | tt | extracted | CI, b0cc6e4 |
-| photoreceptor_phase_margin | at least 45 degrees | 83.0 degrees | ff_hot, 100 pA | schematic | CI, b0cc6e4 |
-| differentiator_phase_margin | at least 45 degrees | 88.3 degrees | ff_hot, 10 nA, falling | schematic | CI, b0cc6e4 |
-| startup_sign: edge 100 ms after a 1 ms supply ramp, 100 pA | at least 50 nA | 100.5 nA | ss_cold, rightward | extracted | CI, b0cc6e4 |
-| double_pulse_classic: classic detector, stage without hold-off, 26 ms falling edge | at least 2 pulses | 2 | tt | schematic | CI, b0cc6e4 |
-| double_pulse_removed: the same edge, stage with hold-off | exactly 1 | 1 | tt | schematic | CI, b0cc6e4 |
-| model_persistence: model against transistors at the same corner | at most 15% | from the model, see below | | model | |
-| model_speed_range (stretch): correct sign from 1 to 100 ms transit | at least 50 nA | from the model, see below | | model | |
+| function_typical: middle output in the edge direction, 10 ms transit, 1 nA | at least 50 nA | 103.6 nA | tt, rightward | extracted | CI, 995cf5d |
+| function_corners: the same at every corner | at least 50 nA | 100.5 nA | ss_cold, rightward | extracted | CI, 995cf5d |
+| sign_2ms: 2 ms transit, 50 mV 1 MHz supply ripple | at least 50 nA | 98.7 nA | ss_cold, rightward, 10 nA, rising | extracted | CI, 995cf5d |
+| sign_50ms: 50 ms transit | at least 50 nA | 98.8 nA | ss_cold, rightward, 10 nA, rising | extracted | CI, 995cf5d |
+| one_pulse_per_edge: pulses per edge of a bar at 2 ms transit | exactly 1 | 1 | every corner and background | extracted | CI, 995cf5d |
+| flicker_no_pulse: 20 ms of 10% 120 Hz flicker under ripple | 0 pulses | 0 | every corner and background | extracted | CI, 995cf5d |
+| flicker_iout: largest 1 ms mean of \|iout\| in the same runs | at most 5 nA | 0.0053 nA | ff_hot, 100 pA | extracted | CI, 995cf5d |
+| output_current: triggered output into 0.6 to 1.2 V, 0 and 70 C | 75 to 125 nA | 99.4 nA | ss_cold, rightward, 0 C, 1.2 V | schematic | CI, 995cf5d |
+| | | 108.2 nA | ff_hot, leftward, 0 C, 1.2 V | schematic | CI, 995cf5d |
+| persistence: output above half its held level, 0 and 70 C | 10 to 30 ms | 15.6 ms | ss_cold, leftward, 0 C | schematic | CI, 995cf5d |
+| | | 18.0 ms | ff_hot, leftward, 70 C | schematic | CI, 995cf5d |
+| mismatch_fires: 20 samples on a 50 ms transit edge | at least 1 pulse | 1 in each of 80 runs | tt, both polarities and backgrounds | schematic | CI, 995cf5d |
+| mismatch_silent: 20 samples in 20 ms of flicker | 0 pulses | 0 in each of 40 runs | tt, both backgrounds | schematic | CI, 995cf5d |
+| power: one core with its bias references at 100 pA | at most 0.7 uW | 0.040 uW | tt | extracted | CI, 995cf5d |
+| photoreceptor_phase_margin | at least 45 degrees | 83.0 degrees | ff_hot, 100 pA | schematic | CI, 995cf5d |
+| differentiator_phase_margin | at least 45 degrees | 88.3 degrees | ff_hot, 10 nA, falling | schematic | CI, 995cf5d |
+| startup_sign: edge 100 ms after a 1 ms supply ramp, 100 pA | at least 50 nA | 100.5 nA | ss_cold, rightward | extracted | CI, 995cf5d |
+| double_pulse_classic: classic detector, stage without hold-off, 26 ms falling edge | at least 2 pulses | 2 | tt | schematic | CI, 995cf5d |
+| double_pulse_removed: the same edge, stage with hold-off | exactly 1 | 1 | tt | schematic | CI, 995cf5d |
+| model_persistence: model against transistors at the same corner | at most 15% | 5.9% | ss_cold, 15.65 ms leftward on the transistors, 14.96 ms on the model | model and schematic | CI, 995cf5d |
+| model_speed_range (stretch): correct sign from 1 to 100 ms transit | at least 50 nA | 0 nA, unmet | every corner, from 80 ms transit (70 ms at ff_hot) | model | CI, 995cf5d |
 
 With 100 mismatch samples rather than 20, one sample misses mismatch_silent (see Mismatch below).
 
@@ -86,23 +86,23 @@ The project's own rows, which cover cases of the design review that the specific
 
 | Row | Limit | Worst | Corner and point | View | Run |
 |---|---|---|---|---|---|
-| mismatch_latency_spread: sigma of one core's latency, 2 ms transit, 20 samples | at most 0.0707 ms | 0.040 ms | tt, 100 pA, rising | schematic | CI, b0cc6e4 |
-| mismatch_pulse_width: each sample's pulse on the same edge | at most 1 ms | 0.30 ms | tt, 100 pA, falling | schematic | CI, b0cc6e4 |
-| pr_swing_top: highest vpr, rising edge at 10 nA | at most 0.95 V | 0.903 V | ss_cold | schematic | CI, b0cc6e4 |
-| pr_swing_bottom: lowest vpr, falling edge at 100 pA | at least 0.18 V | 0.189 V | ff_hot | schematic | CI, b0cc6e4 |
-| pr_step_overshoot: 5% step at 26 pA | at most 1.4% | 0.70% | ff_hot | schematic | CI, b0cc6e4 |
-| pulse_latency: pulse after the crossing, 2 ms transit under ripple | at most 1 ms | 0.78 ms | ff_hot, leftward, 100 pA, rising | extracted | CI, b0cc6e4 |
-| latency_spread: B against C at 100 pA | at most 0.3 ms | 0.012 ms | ff_hot, rightward, rising | extracted | CI, b0cc6e4 |
-| startup_quiet: pulses between the supply ramp and the edge | 0 | 0 | every corner | extracted | CI, b0cc6e4 |
-| startup_unfacilitated: fac below VDD when the edge arrives | at most 100 mV | 0.0002 mV | ff_hot | extracted | CI, b0cc6e4 |
-| facilitation_open: direction node after a trigger 55 ms into the window | within 200 mV of VDD | 0.062 mV | ff_hot, 0 C | schematic | CI, b0cc6e4 |
-| facilitation_open_left: the left neighbour's node in the same window | within 200 mV of VDD | 0.062 mV | ff_hot, 0 C | schematic | CI, b0cc6e4 |
-| facilitation_closed: direction node after a 1 ms trigger at 85 ms | at most 0.3 V | 0.005 V | ff_hot, 70 C | schematic | CI, b0cc6e4 |
-| holdoff_outlasts_classic: end of the hold-off after the end of the classic second pulse | more than 0 ms | 7.7 ms | tt | schematic | CI, b0cc6e4 |
-| sign_50ms_hot_low_supply: sign at 50 ms transit, 70 C and 1.62 V | at least 50 nA | 100.5 nA | ff_hot at 1.62 V, rightward, 100 pA, rising | extracted | CI, b0cc6e4 |
-| holdoff_cycle_charge: supply charge of one pulse and hold-off | at most 18 nC | 8.5 nC | ff_hot | schematic | CI, b0cc6e4 |
+| mismatch_latency_spread: sigma of one core's latency, 2 ms transit, 20 samples | at most 0.0707 ms | 0.040 ms | tt, 100 pA, rising | schematic | CI, 995cf5d |
+| mismatch_pulse_width: each sample's pulse on the same edge | at most 1 ms | 0.30 ms | tt, 100 pA, falling | schematic | CI, 995cf5d |
+| pr_swing_top: highest vpr, rising edge at 10 nA | at most 0.95 V | 0.903 V | ss_cold | schematic | CI, 995cf5d |
+| pr_swing_bottom: lowest vpr, falling edge at 100 pA | at least 0.18 V | 0.189 V | ff_hot | schematic | CI, 995cf5d |
+| pr_step_overshoot: 5% step at 26 pA | at most 1.4% | 0.70% | ff_hot | schematic | CI, 995cf5d |
+| pulse_latency: pulse after the crossing, 2 ms transit under ripple | at most 1 ms | 0.78 ms | ff_hot, leftward, 100 pA, rising | extracted | CI, 995cf5d |
+| latency_spread: B against C at 100 pA | at most 0.3 ms | 0.012 ms | ff_hot, rightward, rising | extracted | CI, 995cf5d |
+| startup_quiet: pulses between the supply ramp and the edge | 0 | 0 | every corner | extracted | CI, 995cf5d |
+| startup_unfacilitated: fac below VDD when the edge arrives | at most 100 mV | 0.0002 mV | ff_hot | extracted | CI, 995cf5d |
+| facilitation_open: direction node after a trigger 55 ms into the window | within 200 mV of VDD | 0.062 mV | ff_hot, 0 C | schematic | CI, 995cf5d |
+| facilitation_open_left: the left neighbour's node in the same window | within 200 mV of VDD | 0.062 mV | ff_hot, 0 C | schematic | CI, 995cf5d |
+| facilitation_closed: direction node after a 1 ms trigger at 85 ms | at most 0.3 V | 0.005 V | ff_hot, 70 C | schematic | CI, 995cf5d |
+| holdoff_outlasts_classic: end of the hold-off after the end of the classic second pulse | more than 0 ms | 7.7 ms | tt | schematic | CI, 995cf5d |
+| sign_50ms_hot_low_supply: sign at 50 ms transit, 70 C and 1.62 V | at least 50 nA | 100.5 nA | ff_hot at 1.62 V, rightward, 100 pA, rising | extracted | CI, 995cf5d |
+| holdoff_cycle_charge: supply charge of one pulse and hold-off | at most 18 nC | 8.5 nC | ff_hot | schematic | CI, 995cf5d |
 
-In the same CI run, `signoff run signoff/pixel.toml` passed DRC, LVS, extraction and power on the drawn core. The verdict of the whole run was SIGNOFF OPEN, because model_persistence has no model to measure yet and stands on the list of open items.
+In the same CI run, `signoff run signoff/pixel.toml` passed DRC, LVS, extraction and power on the drawn core, and both configurations ended in SIGNOFF PASS, with every planted fault caught (README, Planted faults). The stretch row model_speed_range gates nothing and is printed as missed. It stands on the list of open items with the reason below.
 
 The plots below are drawn by `pipdir/datasheet_plots.py`, which `make datasheet-plots` runs on a sign-off run's folder. Each one names its run and view in its title.
 
@@ -126,11 +126,21 @@ The double-pulse bench drives the classic detector, built from kit devices as a 
 
 ### Transit range
 
-The plot shows the output in the edge direction against transit time. The transistor points are the sign_2ms and sign_50ms rows at every corner, on extracted cores. The dashed line marks 26 ms, at and below which the classic detector fires twice at tt (from the transit scan of the double-pulse bench, [double pulse scan](double_pulse_scan.md)), and the dotted line the 50 nA of the stretch row model_speed_range.
+The plot shows the output in the edge direction against transit time. The curves are the Verilog-A model's sweep at tt (model_sweep in the same CI run, parameters from the blocks at tt), the solid black line the worst of its eight curves at each transit, and the dashed black line the worst of the same model with the hold-off removed, which is the classic stage. The points are the sign_2ms and sign_50ms rows at every corner, on extracted cores. The dashed grey line marks 26 ms, at and below which the classic detector of the double-pulse bench fires twice at tt ([double pulse scan](double_pulse_scan.md)), and the dotted line the 50 nA of the stretch row model_speed_range.
 
-The Verilog-A model of the pixel is not built yet. Its sweep from 1 to 100 ms transit will be drawn on the same axes (`make datasheet-plots MODEL_SWEEP=...`), and will fill the two model rows of the results table. Until then the plot holds the transistor points alone and says so in its title.
+With the hold-off, the model gives the right sign at 99.8 nA or more from 1 to 70 ms at tt and ss_cold and from 1 to 50 ms at ff_hot, with every pixel firing once up to 50 ms. Beyond that the sign is lost, because B's facilitation window has closed before C fires. The transistor core's window closes 62 to 79 ms after the pulse, and the project row facilitation_closed holds it shut by 85 ms, so the stretch row's 100 ms is out of the design's range. Without the hold-off, the model loses the sign at 1 ms (0 nA) and weakens it at 2 ms (30 to 34 nA at every corner), as the classic detector's second pulse falls inside the neighbour's window. The model's pulses are not those of the transistor classic detector, which fires twice only at 26 ms transit and below at tt (Verilog-A pixel model, Transit sweep).
 
 ![Output against transit](datasheet/transit.png)
+
+### Model agreement
+
+The command bench model_agree takes the model's parameters from simulations of the blocks at each corner, runs the model and the transistors' FTC and output amplifier under the persistence bench's stimulus in both directions, and compares their persistence. The model reads about 5.5% short at every corner. Its shortfall has not been traced further.
+
+| Corner | Transistors, rightward and leftward | Model, rightward and leftward | Worst error |
+|---|---|---|---|
+| tt | 17.01 ms, 16.94 ms | 16.06 ms, 16.14 ms | 5.6% |
+| ss_cold | 15.84 ms, 15.65 ms | 14.91 ms, 14.96 ms | 5.9% |
+| ff_hot | 17.89 ms, 17.98 ms | 16.92 ms, 17.02 ms | 5.4% |
 
 ### Mismatch
 
@@ -152,6 +162,6 @@ We reran the flicker deck of sample 54 at 10 nA with the threshold stage's nodes
 
 ## Layout
 
-The core is drawn in Magic from the kit's device generators and measures 70.6 um by 75.2 um. It holds 72 MOSFETs and 16 MIM capacitors of the schematic, with dummies at the ends of each stack of long leak devices. The photodiode and the bias block lie outside it. The drawn core passes DRC and LVS against its schematic in the CI run of commit b0cc6e4. Antenna and density rules are not run.
+The core is drawn in Magic from the kit's device generators and measures 70.6 um by 75.2 um. It holds 72 MOSFETs and 16 MIM capacitors of the schematic, with dummies at the ends of each stack of long leak devices. The photodiode and the bias block lie outside it. The drawn core passes DRC and LVS against its schematic in the CI run of commit 995cf5d. Antenna and density rules are not run.
 
 ![Drawn core](layout.png)

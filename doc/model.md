@@ -128,14 +128,35 @@ The sweep prints `dir_na` (the worst over every point, which the stretch row mod
 
 Signoff runs the sweep as the command bench model_sweep at each corner, with the parameters that the blocks give at that corner. `python3 -m pipdir.model_sweep --table CSV` prints the table below from a sweep's CSV.
 
-### Results at the defaults
+### Results
 
-This table comes from the model with its defaults, not from the schematic or an extracted layout. It was run at commit 00c8373 as `python3 -m pipdir.model_sweep --defaults HEADER build/model_sweep`, with the header that signoff writes for the bench at tt (1.8 V, 27 C). Each line is the worst of the eight points at that transit. The run took 53 s on one core, 36 s of it in ngspice, for 112 points in 28 decks.
+These tables come from the model, with its parameters taken from the blocks at each corner, in the CI run of commit 995cf5d (`.ci/run` on a clean clone, 2026-12-21, command bench model_sweep). Each line is the worst of the eight points at that transit, and every point is in the run's `model_sweep.csv`. A corner's sweep took 80 to 111 s, with the block simulations for its parameters, beside the rest of CI. The tables were printed with `python3 -m pipdir.model_sweep --table`.
+
+At tt (1.8 V, 27 C):
+
+| Transit (ms) | dir_na (nA) | Pulses of B | Without hold-off: dir_na (nA) | Pulses of B |
+|---|---|---|---|---|
+| 1 | 103.8 | 1 | 0.0 | 2 |
+| 2 | 103.8 | 1 | 33.6 | 2 |
+| 3 | 103.8 | 1 | 103.8 | 2 |
+| 5 | 103.8 | 1 | 103.8 | 2 |
+| 7 | 103.8 | 1 | 103.8 | 2 |
+| 10 | 103.8 | 1 | 103.8 | 2 |
+| 15 | 103.8 | 1 | 103.8 | 2 |
+| 20 | 103.8 | 1 | 103.8 | 2 |
+| 30 | 103.8 | 1 | 103.8 | 2 |
+| 50 | 103.8 | 1 | 103.8 | 1 to 2 |
+| 70 | 103.7 | 1 to 2 | 103.8 | 1 to 2 |
+| 80 | -0.0 | 1 | 0.0 | 1 to 2 |
+| 90 | -0.0 | 1 | -0.0 | 1 to 2 |
+| 100 | -0.0 | 1 | -0.0 | 1 to 2 |
+
+At ss_cold (ss, 1.62 V, 0 C):
 
 | Transit (ms) | dir_na (nA) | Pulses of B | Without hold-off: dir_na (nA) | Pulses of B |
 |---|---|---|---|---|
 | 1 | 100.0 | 1 | 0.0 | 2 |
-| 2 | 100.0 | 1 | 23.3 | 2 |
+| 2 | 100.0 | 1 | 29.9 | 1 to 2 |
 | 3 | 100.0 | 1 | 100.0 | 2 |
 | 5 | 100.0 | 1 | 100.0 | 2 |
 | 7 | 100.0 | 1 | 100.0 | 2 |
@@ -144,14 +165,47 @@ This table comes from the model with its defaults, not from the schematic or an 
 | 20 | 100.0 | 1 | 100.0 | 2 |
 | 30 | 100.0 | 1 | 100.0 | 2 |
 | 50 | 100.0 | 1 | 100.0 | 1 to 2 |
-| 70 | 100.0 | 1 | 100.0 | 1 to 2 |
-| 80 | 0.0 | 1 | 0.0 | 1 to 2 |
+| 70 | 99.8 | 1 to 2 | 100.0 | 1 to 2 |
+| 80 | 0.0 | 1 | 100.0 | 1 to 2 |
 | 90 | 0.0 | 1 | 0.0 | 1 to 2 |
-| 100 | 0.0 | 1 | 0.0 | 1 to 2 |
+| 100 | -0.0 | 1 | -0.0 | 1 to 2 |
 
-- With the hold-off, every pixel fires once and the sign holds at 100 nA from 1 to 70 ms. From 80 ms on, B's window has closed before C fires, so neither direction node charges and the output stays at zero. The limit is the facilitation window, 70 ms at the defaults and 62 to 79 ms in the transistor core, so the worst dir_na of the sweep is 0 nA and model_speed_range would fail. No transistor row runs beyond 50 ms transit.
-- Without the hold-off, the sign is lost at 1 ms (0.0 nA) and weakened at 2 ms (23.3 nA), because B's second pulse falls inside C's window and charges vleft as well as vright. From 3 ms on, B's second pulse ends before C fires.
+At ff_hot (ff, 1.98 V, 70 C):
+
+| Transit (ms) | dir_na (nA) | Pulses of B | Without hold-off: dir_na (nA) | Pulses of B |
+|---|---|---|---|---|
+| 1 | 107.3 | 1 | 0.0 | 2 |
+| 2 | 107.3 | 1 | 31.0 | 2 |
+| 3 | 107.3 | 1 | 107.3 | 2 |
+| 5 | 107.3 | 1 | 107.3 | 2 |
+| 7 | 107.3 | 1 | 107.3 | 2 |
+| 10 | 107.3 | 1 | 107.3 | 2 |
+| 15 | 107.3 | 1 | 107.3 | 2 |
+| 20 | 107.3 | 1 | 107.3 | 2 |
+| 30 | 107.3 | 1 | 107.3 | 2 |
+| 50 | 107.3 | 1 | 107.3 | 1 to 2 |
+| 70 | 0.0 | 1 | 107.3 | 1 to 2 |
+| 80 | -0.0 | 1 | -0.0 | 1 to 2 |
+| 90 | -0.0 | 1 | -0.0 | 1 to 2 |
+| 100 | -0.0 | 0 to 1 | -0.0 | 1 to 2 |
+
+- With the hold-off, every pixel fires once and the sign holds at 99.8 nA or more from 1 to 70 ms at tt and ss_cold, and from 1 to 50 ms at ff_hot. Beyond that, B's window has closed before C fires, so neither direction node charges and the output stays at zero. The limit is the facilitation window, 62 to 79 ms in the transistor core, and the project row facilitation_closed keeps it shut by 85 ms. The worst dir_na of every sweep is therefore 0 nA, and the stretch row model_speed_range is missed. At 70 ms, B fires a second time in some points, after its hold-off, on the slow ramp.
+- Without the hold-off, the sign is lost at 1 ms (0 nA) and weakened at 2 ms (30 to 34 nA), because B's second pulse falls inside C's window and charges vleft as well as vright. From 3 ms on, B's second pulse ends before C fires.
 - Without the hold-off, B fires twice at every transit up to 30 ms, and above that on falling edges only. The second pulse is the adaptive element's recovery. The transistor classic detector fires twice at 26 ms and below at tt (Transit scan of the double pulse bench), and PIPDIR's own front end without the hold-off gives one merged pulse. We have not traced whether the merge in the transistors comes from the delay of the threshold stage, which the model leaves out.
+
+## Agreement with the transistors
+
+The command bench model_agree (`pipdir/model_agree.py`) takes the parameters from the blocks as above. It then runs the FTC and output amplifier with the bias block under the persistence bench's stimulus, in which this pixel's pulse opens its window and the other side triggers 10 ms later, and takes the transistors' persistence as that bench does. The model pixel sees the same sequence at its ports, with its own pulse made by an edge of light at pd, and its persistence is taken the same way. persist_err_pct is the larger of the two directions' errors, in percent of the transistors' figure. In the CI run of commit 995cf5d:
+
+| Corner | Transistors, rightward and leftward | Model, rightward and leftward | persist_err_pct |
+|---|---|---|---|
+| tt | 17.01 ms, 16.94 ms | 16.06 ms, 16.14 ms | 5.6 |
+| ss_cold | 15.84 ms, 15.65 ms | 14.91 ms, 14.96 ms | 5.9 |
+| ff_hot | 17.89 ms, 17.98 ms | 16.92 ms, 17.02 ms | 5.4 |
+
+The model reads about 5.5% short at every corner, inside the 15% of the specification. We have not traced the shortfall.
+
+The model has one leak current for both direction nodes, taken from vright. Under the planted fault direction_leak_length (the rightward leak drawn at l=2), a run of model_agree at tt on a copy of commit 995cf5d with the patch applied (`signoff sim`, 2026-12-21) gave 4.92 ms rightward on the transistors against 4.31 ms on the model, and 16.94 ms leftward against 4.37 ms, so persist_err_pct rose to 74. The model follows the faulty leak, and the bench shows that one side disagrees.
 
 ## Limits of the model
 
