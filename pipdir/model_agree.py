@@ -9,10 +9,9 @@ import sys
 
 import numpy as np
 
-from pipdir import measure, model_params, spice, waves
+from pipdir import measure, model_params, model_sweep, spice, waves
 from pipdir.measure import NoFigure
 
-OSDI = spice.ROOT / "build" / "model" / "pixel.osdi"
 SETTLE = 0.6e-3
 FIRST_EDGE = 5e-3
 SECOND_EDGE = 15e-3
@@ -42,11 +41,6 @@ echo "settled $&settled" >> ftc_{SIDE[direction]}_meta.txt
     return measure.persistence(waves.column(table, "time"), current, meta["trigger"], meta["settled"])
 
 
-def model_card(params):
-    values = " ".join(f"{name}={value:.6g}" for name, value in params.items())
-    return f".model pixel_model pipdir_pixel {values}"
-
-
 def model_persistence(header, netlist, folder, params, direction, vdd):
     """The model pixel's persistence after its window opens and the other side triggers 10 ms later.
 
@@ -60,7 +54,7 @@ def model_persistence(header, netlist, folder, params, direction, vdd):
 xsupply vdd 0 supply volts={{vdd}}
 xlight pd 0 light ibg=1n polarity=1 cross={{edge}} ramp=0.2m
 npixel vdd 0 pd fac_out trig_out fac_in trig_in iout pb_pr pb_thr pb_fac pb_diff nb_cas nb_diff nb_rect nb_hold nb_leak nb_out pixel_model
-{model_card(params)}
+{model_sweep.model_card(params, 1)}
 xsense iout 0 sense vout=0.9
 rfac fac_in fac_drive 100k
 rtrig trig_in trig_drive 10k
@@ -80,7 +74,7 @@ vtrig trig_drive 0 {{vdd}}
 tran 5u {STOP} 0 20u
 wrdata {name}.txt i(v.xsense.vsense) {probe}
 """
-    spice.run(spice.deck("Persistence of the model pixel", header, netlist, body, control, osdi=OSDI), folder, name)
+    spice.run(spice.deck("Persistence of the model pixel", header, netlist, body, control, osdi=model_sweep.OSDI), folder, name)
     table = waves.read_table(folder / f"{name}.txt")
     time = waves.column(table, "time")
     trigger_level = waves.column(table, probe)
