@@ -1,9 +1,4 @@
-"""Persistence of the Verilog-A pixel against the transistors' at one corner.
-
-The transistors' figure comes from the FTC and output amplifier under the persistence bench's stimulus. The model
-takes its parameters from the blocks (pipdir.model_params) and sees the same sequence at its ports: its own edge
-opens its window, and the neighbour's trigger 10 ms later charges a direction node.
-"""
+"""Persistence of the Verilog-A pixel against the transistors' at one corner."""
 
 import sys
 
@@ -42,10 +37,10 @@ echo "settled $&settled" >> ftc_{SIDE[direction]}_meta.txt
 
 
 def model_persistence(header, netlist, folder, params, direction, vdd):
-    """The model pixel's persistence after its window opens and the other side triggers 10 ms later.
+    """The model pixel's persistence when one side's pulse opens a window and the other side's pulse follows.
 
-    Rightward, this pixel's edge opens its own window and the right neighbour's trigger follows. Leftward, the
-    left neighbour's window is open when this pixel's own pulse comes.
+    Rightward, this pixel's edge opens its own window and the right neighbour's trigger comes 10 ms later.
+    Leftward, the right neighbour's window (fac_in) opens first and this pixel's own pulse comes 10 ms later.
     """
     own = FIRST_EDGE if direction > 0 else SECOND_EDGE
     body = f"""

@@ -1,8 +1,4 @@
-"""Parameters of the Verilog-A pixel, taken from simulations of the blocks at one corner.
-
-Each block is simulated on its own with the bias block and the bench's reference currents, through the corner's
-header and cell netlist that signoff writes. The names are those of model/pixel.va.
-"""
+"""Parameters of the Verilog-A pixel, from simulations of the blocks at one corner."""
 
 import math
 import os

@@ -1,4 +1,4 @@
-"""Running ngspice on decks that a command bench writes, and reading what they echo."""
+"""Running ngspice on the decks that a command bench writes."""
 
 import os
 import subprocess
