@@ -160,12 +160,16 @@ Extra pulses in 100 mismatch samples
    CI's 20 samples hold both mismatch rows, but in 100 samples at tt (make
    mismatch-100, doc/mismatch_100.md) sample 54 fires twice in the 10 nA
    flicker, and samples 54 and 99 fire again about 11.2 ms after their first
-   pulse on the 50 ms edge, just after the hold-off ends. In sample 54 the
-   threshold stage's own mirror (xmirror) carries 1.28 times the current of
-   the differentiator's diode (xdif), so the stage sits at its threshold in the
-   flicker. The detection margins take the current of xdif and leave that pair
-   out. The cause of the second pulse on the edge is not traced, and neither
-   case is fixed. It stands on the open list.
+   pulse on the 50 ms edge, just after the hold-off ends. At rest the
+   rectifier's standing current puts 7.8 to 14 pA into xdif at 100 pA, against
+   a threshold source of 9.7 to 16.8 pA (a run of mc_edge with 55 samples at
+   tt, 100 pA, rising, which repeats sample 54). In sample 54 the stage's own
+   mirror (xmirror) carries 1.28 times the current of xdif, so 13.0 pA at rest
+   sits at the 16.8 pA trip point. When the hold-off ends, the adaptation's
+   slow recovery adds 0.8 pA, and the stage fires again. The detection margins
+   take the current of xdif and leave the mirror out. A smaller standing
+   current would lengthen the latency, which the comments of the rectifier
+   note. Neither case is fixed. It stands on the open list.
 
 FTC
 ---
