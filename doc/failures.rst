@@ -162,7 +162,7 @@ Extra pulses in 100 mismatch samples
    flicker, and samples 54 and 99 fire again about 11.2 ms after their first
    pulse on the 50 ms edge, just after the hold-off ends. At rest the
    rectifier's standing current puts 7.8 to 14 pA into xdif at 100 pA, against
-   a threshold source of 9.7 to 16.8 pA (a run of mc_edge with 55 samples at
+   a threshold source of 9.5 to 17.1 pA (a run of mc_edge with 55 samples at
    tt, 100 pA, rising, which repeats sample 54). In sample 54 the stage's own
    mirror (xmirror) carries 1.28 times the current of xdif, so 13.0 pA at rest
    sits at the 16.8 pA trip point. When the hold-off ends, the adaptation's

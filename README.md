@@ -177,7 +177,7 @@ The two mismatch benches print, beside each sample's pulse count, how far its ow
 | flicker_margin | 1.20 | tt, 10 nA |
 | vpr_min_v | 0.358 V | tt, 100 pA, 50 ms transit, falling edge |
 
-These come from the CI runs of commits b0cc6e4 and 995cf5d (equal figures), on the schematic core with its estimated wire loads (`benches/include/core.spice`). The CI run of commit 57314af, before the core moved into that file, gave 1.36, 1.27 and 0.357 V. We have not traced what lowered flicker_margin. With 100 samples (`make mismatch-100`, `doc/mismatch_100.md`) the smallest margins are 1.317 and 1.187, yet sample 54 fires twice in the 10 nA flicker and samples 54 and 99 fire a second time on the 50 ms edge just after the hold-off ends. At rest the rectifier's standing current puts 7.8 to 14 pA into xdif against thresholds of 9.7 to 16.8 pA, and sample 54's threshold mirror carries 1.28 times that current, so the stage sits at its trip point (datasheet, Mismatch). This stands on the open list, not fixed.
+These come from the CI runs of commits b0cc6e4 and 995cf5d (equal figures), on the schematic core with its estimated wire loads (`benches/include/core.spice`). The CI run of commit 57314af, before the core moved into that file, gave 1.36, 1.27 and 0.357 V. We have not traced what lowered flicker_margin. With 100 samples (`make mismatch-100`, `doc/mismatch_100.md`) the smallest margins are 1.317 and 1.187, yet sample 54 fires twice in the 10 nA flicker and samples 54 and 99 fire a second time on the 50 ms edge just after the hold-off ends. At rest the rectifier's standing current puts 7.8 to 14 pA into xdif against thresholds of 9.5 to 17.1 pA, and sample 54's threshold mirror carries 1.28 times that current, so the stage sits at its trip point (datasheet, Mismatch). This stands on the open list, not fixed.
 
 ### Double pulse and the classic detector
 

@@ -156,7 +156,7 @@ Every sample fired on the 50 ms edge, and every margin lies above 1. Two samples
 - Sample 54 fired twice in the flicker at 10 nA, so mismatch_silent misses at that point in 1 of 100 samples, although the sample's flicker_margin is 1.225.
 - Samples 54 and 99 fired twice on the 50 ms edge at all four points. The second pulse comes about 11 ms after the first, just after the hold-off ends.
 
-We reran the flicker deck of sample 54 at 10 nA with the threshold stage's nodes and currents saved. In that sample the stage's mirror (xmirror) carries 1.28 times the current of the diode xdif, so the copy of the flicker current reaches the 16.8 pA of the threshold source. The amplifier node (amp) sits between 0.72 and 0.85 V, and the stage trips whenever it falls to 0.73 V. Both margins leave out the mismatch between xmirror and xdif, so a margin above 1 does not guarantee that a sample stays silent. The second pulse on the slow edge has the same cause. A run of mc_edge with 55 samples at tt, 100 pA and rising (`signoff sim`, 2026-12-21), which repeats sample 54, shows the rectifier's standing current putting 13.0 pA into xdif at rest, so that xmirror's copy sits at the 16.8 pA threshold. When the hold-off ends, 11.2 ms after the first pulse, the adaptation's slow recovery has added 0.8 pA, and the stage fires again. Over those 55 samples the current in xdif at rest runs from 7.8 to 14 pA, against thresholds of 9.7 to 16.8 pA, so the silence of a pixel at rest depends on a narrow margin that neither margin figure reads.
+We reran the flicker deck of sample 54 at 10 nA with the threshold stage's nodes and currents saved. In that sample the stage's mirror (xmirror) carries 1.28 times the current of the diode xdif, so the copy of the flicker current reaches the 16.8 pA of the threshold source. The amplifier node (amp) sits between 0.72 and 0.85 V, and the stage trips whenever it falls to 0.73 V. Both margins leave out the mismatch between xmirror and xdif, so a margin above 1 does not guarantee that a sample stays silent. The second pulse on the slow edge has the same cause. A run of mc_edge with 55 samples at tt, 100 pA and rising (`signoff sim`, 2026-12-21), which repeats sample 54, shows the rectifier's standing current putting 13.0 pA into xdif at rest, so that xmirror's copy sits at the 16.8 pA threshold. When the hold-off ends, 11.2 ms after the first pulse, the adaptation's slow recovery has added 0.8 pA, and the stage fires again. Over those 55 samples the current in xdif at rest runs from 7.8 to 14 pA, against thresholds of 9.5 to 17.1 pA, only 1.005 to 1.42 times as large in the same sample, so the silence of a pixel at rest depends on a narrow margin that neither margin figure reads.
 
 ![Detection margins of 100 mismatch samples](datasheet/mismatch_margin.png)
 
