@@ -268,3 +268,10 @@ ngspice run (cases 20 to 23). No requirement or locked limit was eased.
        left signoff/pending.
      - ``sign_2ms``, ``flicker_no_pulse``, ``flicker_iout``, ``pulse_latency``,
        ``latency_spread``
+   * - 24
+     - README and datasheet stated one pulse per edge, hold-off charge, power
+       and mismatch margin beyond the conditions their benches run: no ripple,
+       fast edges, a stand-in differentiator, steady light, tt.
+     - low
+     - Conditions stated; circuit unchanged.
+     - no row

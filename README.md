@@ -1,6 +1,6 @@
 # PIPDIR
 
-PIPDIR is one axis of a direction-of-motion pixel for a focal-plane motion array, on SKY130 1.8 V devices. Each pixel turns a passing intensity edge into a single pulse, opens a facilitation window, and compares the order in which it and its right neighbour fire (facilitate, trigger and compare, "Pulse-Based 2-D Motion Sensors", Section IV-B). The output is a current of about 100 nA whose sign is the direction of motion and which holds for about 17 ms. A hold-off in the threshold stage blanks the stage for about 10 ms after each pulse, so the recovery pulse that the classic detector makes after a falling edge cannot trigger the wrong direction.
+PIPDIR is one axis of a direction-of-motion pixel for a focal-plane motion array, on SKY130 1.8 V devices. Each pixel turns a passing intensity edge into a single pulse, opens a facilitation window, and compares the order in which it and its right neighbour fire (facilitate, trigger and compare, "Pulse-Based 2-D Motion Sensors", Section IV-B). Under the 50 mV 1 MHz supply ripple, and on slow edges at 50 ms transit, the pulse can break near its start and rise again, so a counter on pulse or trig_out can see two pulses. The sign is unchanged. The output is a current of about 100 nA whose sign is the direction of motion and which holds for about 17 ms. A hold-off in the threshold stage blanks the stage for about 10 ms after each pulse, so the recovery pulse that the classic detector makes after a falling edge cannot trigger the wrong direction.
 
 ## Key parameters
 
@@ -16,7 +16,7 @@ Figures are worst over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) a
 | Pulse width | 0.17 to 0.30 ms | 20 mismatch samples at tt (schematic) |
 | Hold-off | 10.2 ms | after the crossing, tt (schematic) |
 | Threshold | 17 pA | rectified differentiator current |
-| Power | 0.040 uW | one drawn core with its own drawn bias references, 100 pA, tt (extracted) |
+| Power | 0.040 uW | one drawn core with its own drawn bias references, at 100 pA steady light, with no edge, tt (extracted) |
 | Core | 72 MOSFETs, 16 MIM capacitors, 70.6 um x 75.2 um | bias block of 11 MOSFETs shared by a row |
 | Model persistence | within 5.9% of the transistors' | Verilog-A model with parameters from the blocks at each corner (model) |
 
@@ -103,12 +103,12 @@ The [datasheet](doc/datasheet.md) lists every row of both sign-off configuration
 | function_typical, function_corners: middle output in the edge direction, 10 ms transit | at least 50 nA | 100.5 nA | extracted |
 | sign_2ms: 2 ms transit under 50 mV 1 MHz supply ripple | at least 50 nA | 98.7 nA | extracted |
 | sign_50ms: 50 ms transit | at least 50 nA | 98.8 nA | extracted |
-| one_pulse_per_edge: bar at 2 ms transit | exactly 1 | 1 | extracted |
+| one_pulse_per_edge: bar at 2 ms transit, without supply ripple | exactly 1 | 1 | extracted |
 | flicker_no_pulse, flicker_iout: 10% 120 Hz flicker under ripple | 0 pulses, at most 5 nA | 0, 0.0053 nA | extracted |
 | output_current: into 0.6 to 1.2 V | 75 to 125 nA | 99.4 to 108.2 nA | schematic |
 | persistence | 10 to 30 ms | 15.6 to 18.0 ms | schematic |
 | mismatch_fires, mismatch_silent: 20 samples at tt | every sample fires, none in flicker | met | schematic |
-| power at 100 pA, tt | at most 0.7 uW | 0.040 uW | extracted |
+| power at 100 pA steady light, with no edge, tt | at most 0.7 uW | 0.040 uW | extracted |
 | photoreceptor and differentiator phase margin | at least 45 degrees | 83.0, 88.3 degrees | schematic |
 | startup_sign: edge 100 ms after a supply ramp | at least 50 nA | 100.5 nA | extracted |
 | double_pulse_classic, double_pulse_removed: 26 ms falling edge, tt | 2 or more, then 1 | 2, then 1 | schematic |

@@ -2,7 +2,7 @@
 
 PIPDIR is one axis of a direction-of-motion pixel for a focal-plane motion array, built from SKY130 1.8 V devices. Each pixel turns an intensity edge that passes over its photodiode into a single pulse. The pulse opens a facilitation window in the pixel and is compared with the pulse of the right neighbour, in the facilitate, trigger and compare (FTC) architecture of "Pulse-Based 2-D Motion Sensors" (Section IV-B). The order in which the pixel and its right neighbour fire sets the sign of the output, a current of about 100 nA that holds for about 17 ms.
 
-The classic temporal edge detector of the same paper (Section III) fires a second, recovery pulse after a falling edge, which can trigger the wrong direction at short transit times. PIPDIR's threshold stage therefore blanks itself for about 10 ms after each pulse (the hold-off), so an edge gives one pulse.
+The classic temporal edge detector of the same paper (Section III) fires a second, recovery pulse after a falling edge, which can trigger the wrong direction at short transit times. PIPDIR's threshold stage therefore blanks itself for about 10 ms after each pulse (the hold-off), so an edge gives one pulse. Under the 50 mV 1 MHz supply ripple, and on slow edges at 50 ms transit, the pulse can break near its start and rise again, so a counter on pulse or trig_out can see two pulses. The sign is unchanged.
 
 ## Operation
 
@@ -12,7 +12,7 @@ The signal passes through five blocks in the core:
 
 - The photoreceptor is an adaptive logarithmic stage with a capacitive divider, which gives a transient gain of 3 on vpr.
 - The differentiator copies vpr onto one plate of a 0.97 pF capacitor and rectifies the current at the other plate, so an edge of either polarity gives a current in the diode on vdif.
-- The threshold stage fires when that current exceeds 17 pA. It gives one pulse of about 0.2 ms (pulse, and pulse_n on trig_out) and then holds off for about 10 ms.
+- The threshold stage fires when that current exceeds 17 pA. It gives a pulse of about 0.2 ms (pulse, and pulse_n on trig_out) and then holds off for about 10 ms.
 - The FTC block pulls its facilitation node (fac_out) about 1.5 V below VDD at each pulse. The node leaks back up, and the window closes 62 to 79 ms after the pulse.
 - The output amplifier compares the two direction nodes, vright and vleft, and steers its 100 nA tail current out of or into iout.
 
@@ -62,7 +62,7 @@ The rows of the specification, with its locked limits:
 | function_corners: the same at every corner | at least 50 nA | 100.5 nA | ss_cold, rightward | extracted | CI, 995cf5d |
 | sign_2ms: 2 ms transit, 50 mV 1 MHz supply ripple | at least 50 nA | 98.7 nA | ss_cold, rightward, 10 nA, rising | extracted | CI, 995cf5d |
 | sign_50ms: 50 ms transit | at least 50 nA | 98.8 nA | ss_cold, rightward, 10 nA, rising | extracted | CI, 995cf5d |
-| one_pulse_per_edge: pulses per edge of a bar at 2 ms transit | exactly 1 | 1 | every corner and background | extracted | CI, 995cf5d |
+| one_pulse_per_edge: pulses per edge of a bar at 2 ms transit, without supply ripple | exactly 1 | 1 | every corner and background | extracted | CI, 995cf5d |
 | flicker_no_pulse: 20 ms of 10% 120 Hz flicker under ripple | 0 pulses | 0 | every corner and background | extracted | CI, 995cf5d |
 | flicker_iout: largest 1 ms mean of \|iout\| in the same runs | at most 5 nA | 0.0053 nA | ff_hot, 100 pA | extracted | CI, 995cf5d |
 | output_current: triggered output into 0.6 to 1.2 V, 0 and 70 C | 75 to 125 nA | 99.4 nA | ss_cold, rightward, 0 C, 1.2 V | schematic | CI, 995cf5d |
@@ -71,7 +71,7 @@ The rows of the specification, with its locked limits:
 | | | 18.0 ms | ff_hot, leftward, 70 C | schematic | CI, 995cf5d |
 | mismatch_fires: 20 samples on a 50 ms transit edge | at least 1 pulse | 1 in each of 80 runs | tt, both polarities and backgrounds | schematic | CI, 995cf5d |
 | mismatch_silent: 20 samples in 20 ms of flicker | 0 pulses | 0 in each of 40 runs | tt, both backgrounds | schematic | CI, 995cf5d |
-| power: one core with its bias references at 100 pA | at most 0.7 uW | 0.040 uW | tt | extracted | CI, 995cf5d |
+| power: one core with its bias references at 100 pA steady light, with no edge | at most 0.7 uW | 0.040 uW | tt | extracted | CI, 995cf5d |
 | photoreceptor_phase_margin | at least 45 degrees | 83.0 degrees | ff_hot, 100 pA | schematic | CI, 995cf5d |
 | differentiator_phase_margin | at least 45 degrees | 88.3 degrees | ff_hot, 10 nA, falling | schematic | CI, 995cf5d |
 | startup_sign: edge 100 ms after a 1 ms supply ramp, 100 pA | at least 50 nA | 100.5 nA | ss_cold, rightward | extracted | CI, 995cf5d |
@@ -79,6 +79,8 @@ The rows of the specification, with its locked limits:
 | double_pulse_removed: the same edge, stage with hold-off | exactly 1 | 1 | tt | schematic | CI, 995cf5d |
 | model_persistence: model against transistors at the same corner | at most 15% | 5.9% | ss_cold, 15.65 ms leftward on the transistors, 14.96 ms on the model | model and schematic | CI, 995cf5d |
 | model_speed_range (stretch): correct sign from 1 to 100 ms transit | at least 50 nA | 0 nA, unmet | every corner, from 80 ms transit (70 ms at ff_hot) | model | CI, 995cf5d |
+
+Each edge adds the supply charge of its pulse and hold-off, and a triggered output adds its 100 nA tail, so with edges at the highest rate that the hold-off lets through the mean power at tt exceeds the specification's 0.7 uW.
 
 With 100 mismatch samples rather than 20, one sample misses mismatch_silent (see Mismatch below).
 
@@ -100,7 +102,9 @@ The project's own rows, which cover cases of the design review that the specific
 | facilitation_closed: direction node after a 1 ms trigger at 85 ms | at most 0.3 V | 0.005 V | ff_hot, 70 C | schematic | CI, 995cf5d |
 | holdoff_outlasts_classic: end of the hold-off after the end of the classic second pulse | more than 0 ms | 7.7 ms | tt | schematic | CI, 995cf5d |
 | sign_50ms_hot_low_supply: sign at 50 ms transit, 70 C and 1.62 V | at least 50 nA | 100.5 nA | ff_hot at 1.62 V, rightward, 100 pA, rising | extracted | CI, 995cf5d |
-| holdoff_cycle_charge: supply charge of one pulse and hold-off | at most 18 nC | 8.5 nC | ff_hot | schematic | CI, 995cf5d |
+| holdoff_cycle_charge: supply charge of the threshold stage and FTC over one pulse and hold-off, with a fixed 11 pA resting input and a 0.3 ms 200 pA hit in place of the differentiator | at most 18 nC | 8.5 nC | ff_hot | schematic | CI, 995cf5d |
+
+On a whole core after a 74% edge the charge is larger, because the differentiator's current after the edge holds the amplifier node near the inverter's trip point, and at ff_hot it fails the row's 18 nC.
 
 In the same CI run, `signoff run signoff/pixel.toml` passed DRC, LVS, extraction and power on the drawn core, and both configurations ended in SIGNOFF PASS, with every planted fault caught (README, Planted faults). The stretch row model_speed_range gates nothing and is printed as missed. It stands on the list of open items with the reason below.
 
@@ -159,6 +163,8 @@ Every sample fired on the 50 ms edge, and every margin lies above 1. Two samples
 We reran the flicker deck of sample 54 at 10 nA with the threshold stage's nodes and currents saved. In that sample the stage's mirror (xmirror) carries 1.28 times the current of the diode xdif, so the copy of the flicker current reaches the 16.8 pA of the threshold source. The amplifier node (amp) sits between 0.72 and 0.85 V, and the stage trips whenever it falls to 0.73 V. Both margins leave out the mismatch between xmirror and xdif, so a margin above 1 does not guarantee that a sample stays silent. The second pulse on the slow edge has the same cause. A run of mc_edge with 55 samples at tt, 100 pA and rising (`signoff sim`, 2026-12-21), which repeats sample 54, shows the rectifier's standing current putting 13.0 pA into xdif at rest, so that xmirror's copy sits at the 16.8 pA threshold. When the hold-off ends, 11.2 ms after the first pulse, the adaptation's slow recovery has added 0.8 pA, and the stage fires again. Over those 55 samples the current in xdif at rest runs from 7.8 to 14 pA, against thresholds of 9.5 to 17.1 pA, only 1.005 to 1.42 times as large in the same sample, so the silence of a pixel at rest depends on a narrow margin that neither margin figure reads.
 
 ![Detection margins of 100 mismatch samples](datasheet/mismatch_margin.png)
+
+The margin is narrower at ff_hot, where a sample can sit past its trip point at rest, fire in flicker and after each hold-off, and draw many times the resting supply current.
 
 ## Layout
 
